@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := bias_gen opamp vi_out clkgen sh mirror2x dac comparator level_down
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists logic sim test check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+logic: build/logic/correct_2.spice
+
+build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp STAGES=$* OUT=build/logic/correct_$* yosys -q -l build/logic/correct_$*.log -c logic/synth.tcl
+
+build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl
+	tclsh logic/verilog2spice.tcl $< $(KIT_CELLS) correct_$* $@
+
+sim: all
+	signoff sim signoff/gyron.toml adc --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+check: all test
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

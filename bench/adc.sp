@@ -1,0 +1,40 @@
+GYRON 3-bit demonstrator, ramp and latency marker
+.include ../design/adc3.spice
+.include ../build/logic/correct_2.spice
+
+.param period=50n first=5.5n
+.param span=0.625 vmid=1.0
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* 20 mhz clock, 1 ns edges, through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} 5n 1n 1n 24n {period})
+rclock clock_source clk 50
+
+* reset released after four cycles
+vreset reset_source 0 pwl(0 0 200n 0 201n {vddd})
+rreset reset_source rst_n 1k
+
+* ramp over samples 4 to 44, low for 45 to 47, then the marker
+vinput input_source 0 pwl(0 {vmid-span} {first+4*period} {vmid-span} {first+44*period} {vmid+span}
++ {first+44*period+10n} {vmid-span} {first+47*period+5n} {vmid-span} {first+47*period+6n} {vmid+span})
+rinput input_source vin 50
+vcommon common_source 0 {vmid}
+rcommon common_source vcm 50
+
+xadc vdda 0 vddd vin vcm clk rst_n code0 code1 code2 adc3
+
+* logic load
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+
+.tran 0.1n {first+53*period+45n}
+.control
+save v(code0) v(code1) v(code2)
+run
+wrdata adc_codes.txt v(code0) v(code1) v(code2)
+.endc
+.end

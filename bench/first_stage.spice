@@ -1,0 +1,61 @@
+* first bit block clocked in its pipeline: s/h1 and bit cell 1 under test,
+* bias_gen and clkgen as in adc3, s/h2 and bit cell 2 as the load
+.include ../design/bitcell.spice
+.include ../design/bitblock.spice
+.include ../design/trim_code.spice
+
+.param period=50n first=5.5n
+
+* supplies, the block under test on its own
+vdda vdda 0 {vdd}
+vblock vdda_block 0 {vdd}
+vddd vddd 0 {vddd}
+vbias vdda_bias 0 {vdd}
+vshift vddd_block 0 {vddd}
+vhalf half 0 {vdd/2}
+
+* 20 mhz clock, 1 ns edges, through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} 5n 1n 1n 24n {period})
+rclock clock_source clk 50
+xclock vdda 0 clk phi1 phi1b phi2 phi2b stb1 stb2 clkgen
+
+xbias vdda_bias 0 ib_0 ib_1 ib_sh1 ib_mirror1 ib_dac1 ib_sh2 ib_mirror2 ib_dac2 ib_8 ib_9 bias_gen
+* bias inputs of the block through ammeters
+vsense_sh1 ib_sh1_block ib_sh1 0
+vsense_mirror1 ib_mirror1_block ib_mirror1 0
+vsense_dac1 ib_dac1_block ib_dac1 0
+* unused outputs sink from the supply
+rspare0 vdda ib_0 100k
+rspare1 vdda ib_1 100k
+rspare8 vdda ib_8 100k
+rspare9 vdda ib_9 100k
+
+xtrim vdda 0 trim0 trim1 trim2 trim3 trim4 trim_tie
+
+* input current with 10 Mohm and 100 fF of source impedance
+rsource x half 10meg
+csource x 0 100f
+
+xblock1 vdda_block 0 x residue phi2 phi2b stb1 lo1 hi1 ib_sh1_block ib_mirror1_block ib_dac1_block trim0 trim1 trim2 trim3 trim4 bitblock
+xshift_lo1 vdda_block vddd_block 0 lo1 lo1_d level_down
+xshift_hi1 vdda_block vddd_block 0 hi1 hi1_d level_down
+clo1 lo1_d 0 5f
+chi1 hi1_d 0 5f
+
+* residue into s/h2
+vmeter residue residue_sh2 0
+xblock2 vdda 0 residue_sh2 residue2 phi1 phi1b stb2 lo2 hi2 ib_sh2 ib_mirror2 ib_dac2 trim0 trim1 trim2 trim3 trim4 bitblock
+* s/h3 input: 500 ohm to vdda/2
+xload residue2 half 0 rppd w=1e-6 l=2e-6 b=0 m=1
+
+* one level per sample from sample 3 on, alternating outer segments so
+* both dac units switch, each set at the start of s/h1 tracking
+iinput 0 x pwl(0 0
++ {first+2*period+27n} 0 {first+2*period+28n} -18u
++ {first+3*period+27n} -18u {first+3*period+28n} 17u
++ {first+4*period+27n} 17u {first+4*period+28n} -14u
++ {first+5*period+27n} -14u {first+5*period+28n} 13u
++ {first+6*period+27n} 13u {first+6*period+28n} -9u
++ {first+7*period+27n} -9u {first+7*period+28n} 9u
++ {first+8*period+27n} 9u {first+8*period+28n} -3u
++ {first+9*period+27n} -3u {first+9*period+28n} 3u)

@@ -1,0 +1,315 @@
+namespace eval measure {
+    namespace export read_table sine_fit line_fit segment_fit settling_time phase_margin integrate_psd
+    variable pi [expr {acos(-1.0)}]
+}
+
+proc measure::read_table {path ncols} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $ncols} {
+            error "measure: $path line $number has [llength $fields] columns, not $ncols"
+        }
+        set row {}
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "measure: $path line $number: '$field' is not a number"
+            }
+            lappend row [expr {double($field)}]
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "measure: $path holds no data"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+proc measure::Check {name args} {
+    set count [llength [lindex $args 0]]
+    foreach list $args {
+        if {[llength $list] != $count} {
+            error "measure: $name needs lists of equal length"
+        }
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "measure: $name got '$value', not a number"
+            }
+        }
+    }
+    return $count
+}
+
+# solve a small dense system by gaussian elimination with pivoting
+proc measure::Solve {matrix vector} {
+    set size [llength $vector]
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
+            error "measure: singular fit, the data do not determine every parameter"
+        }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $col]
+            lset vector $col [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$col + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# least squares of values against the columns of basis
+proc measure::LeastSquares {basis values} {
+    set size [llength $basis]
+    set matrix {}
+    set vector {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach a [lindex $basis $i] b [lindex $basis $j] {
+                set sum [expr {$sum + $a * $b}]
+            }
+            lappend row $sum
+        }
+        lappend matrix $row
+        set sum 0.0
+        foreach a [lindex $basis $i] y $values {
+            set sum [expr {$sum + $a * $y}]
+        }
+        lappend vector $sum
+    }
+    set coefficients [Solve $matrix $vector]
+    set residuals {}
+    set worst 0.0
+    set index 0
+    foreach y $values {
+        set model 0.0
+        foreach coefficient $coefficients column $basis {
+            set model [expr {$model + $coefficient * [lindex $column $index]}]
+        }
+        set residual [expr {$y - $model}]
+        lappend residuals $residual
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+        incr index
+    }
+    return [list $coefficients $residuals [expr {abs($worst)}]]
+}
+
+proc measure::sine_fit {times values freq} {
+    variable pi
+    set count [Check sine_fit $times $values]
+    if {$count < 4} {
+        error "measure: sine_fit needs at least 4 samples, got $count"
+    }
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "measure: sine_fit needs a positive frequency, got '$freq'"
+    }
+    set ones {}
+    set sines {}
+    set cosines {}
+    foreach t $times {
+        lappend ones 1.0
+        lappend sines [expr {sin(2 * $pi * $freq * $t)}]
+        lappend cosines [expr {cos(2 * $pi * $freq * $t)}]
+    }
+    lassign [LeastSquares [list $ones $sines $cosines] $values] coefficients residuals worst
+    lassign $coefficients offset inphase quadrature
+    return [dict create offset $offset inphase $inphase quadrature $quadrature \
+        amplitude [expr {hypot($inphase, $quadrature)}] \
+        delay [expr {-atan2($quadrature, $inphase) / (2 * $pi * $freq)}] \
+        residuals $residuals max_residual $worst]
+}
+
+proc measure::line_fit {x y} {
+    set count [Check line_fit $x $y]
+    if {$count < 2} {
+        error "measure: line_fit needs at least 2 points, got $count"
+    }
+    lassign [LeastSquares [list [lrepeat $count 1.0] $x] $y] coefficients residuals worst
+    lassign $coefficients offset slope
+    return [dict create slope $slope offset $offset residuals $residuals max_residual $worst]
+}
+
+# one slope and an offset for each group, as across the segments of a residue
+proc measure::segment_fit {x groups y} {
+    set count [Check segment_fit $x $y]
+    if {[llength $groups] != $count} {
+        error "measure: segment_fit needs a group for every point"
+    }
+    set names [lsort -unique $groups]
+    if {$count < [llength $names] + 2} {
+        error "measure: segment_fit has $count points for [expr {[llength $names] + 1}] parameters"
+    }
+    set basis [list $x]
+    foreach name $names {
+        set column {}
+        foreach group $groups {
+            lappend column [expr {$group eq $name ? 1.0 : 0.0}]
+        }
+        lappend basis $column
+    }
+    lassign [LeastSquares $basis $y] coefficients residuals worst
+    set offsets [dict create]
+    foreach name $names coefficient [lrange $coefficients 1 end] {
+        dict set offsets $name $coefficient
+    }
+    return [dict create slope [lindex $coefficients 0] offsets $offsets residuals $residuals max_residual $worst]
+}
+
+proc measure::settling_time {times values final tol start} {
+    set count [Check settling_time $times $values]
+    foreach {name value} [list final $final tol $tol start $start] {
+        if {![string is double -strict $value]} {
+            error "measure: settling_time got $name '$value', not a number"
+        }
+    }
+    if {$tol <= 0} {
+        error "measure: settling_time needs a positive tolerance"
+    }
+    if {$count < 2 || [lindex $times end] <= $start} {
+        error "measure: settling_time has no data after the start at $start"
+    }
+    # last sample outside the band, then where it crosses in
+    set last -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $times $i] >= $start && abs([lindex $values $i] - $final) > $tol} {
+            set last $i
+        }
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    if {$last == $count - 1} {
+        return [expr {[lindex $times end] - $start}]
+    }
+    set t0 [lindex $times $last]
+    set t1 [lindex $times $last+1]
+    set e0 [expr {abs([lindex $values $last] - $final)}]
+    set e1 [expr {abs([lindex $values $last+1] - $final)}]
+    set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $tol) / ($e0 - $e1)}]
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+proc measure::phase_margin {freqs re im} {
+    variable pi
+    set count [Check phase_margin $freqs $re $im]
+    if {$count < 2} {
+        error "measure: phase_margin needs at least 2 frequencies"
+    }
+    set magnitudes {}
+    set phases {}
+    set previous 0.0
+    foreach x $re y $im {
+        set phase [expr {atan2($y, $x) * 180 / $pi}]
+        if {[llength $phases]} {
+            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
+        }
+        lappend magnitudes [expr {hypot($x, $y)}]
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $magnitudes 0] <= 1} {
+        error "measure: loop gain is [lindex $magnitudes 0] at the lowest frequency, not above 1"
+    }
+    if {abs([lindex $phases 0]) > 90} {
+        error "measure: loop gain is negative at the lowest frequency (phase [format %.1f [lindex $phases 0]] deg), so the sign of the loop is wrong"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes $i-1]
+        set m1 [lindex $magnitudes $i]
+        if {$m0 >= 1 && $m1 < 1} {
+            set f0 [lindex $freqs $i-1]
+            set f1 [lindex $freqs $i]
+            set share [expr {log($m0) / (log($m0) - log($m1))}]
+            set unity [expr {$f0 * pow($f1 / $f0, $share)}]
+            set phase [expr {[lindex $phases $i-1] + $share * ([lindex $phases $i] - [lindex $phases $i-1])}]
+            return [dict create pm_deg [expr {180 + $phase}] unity_hz $unity]
+        }
+    }
+    error "measure: loop gain never falls through 1 within the sweep"
+}
+
+proc measure::integrate_psd {freqs psd f1 f2} {
+    set count [Check integrate_psd $freqs $psd]
+    if {$f2 <= $f1 || $f1 < [lindex $freqs 0] || $f2 > [lindex $freqs end]} {
+        error "measure: integrate_psd band $f1 to $f2 lies outside the sweep [lindex $freqs 0] to [lindex $freqs end]"
+    }
+    set total 0.0
+    for {set i 1} {$i < $count} {incr i} {
+        set fa [lindex $freqs $i-1]
+        set fb [lindex $freqs $i]
+        if {$fb <= $fa} {
+            error "measure: integrate_psd needs rising frequencies"
+        }
+        set pa [lindex $psd $i-1]
+        set pb [lindex $psd $i]
+        if {$pa < 0 || $pb < 0} {
+            error "measure: integrate_psd got a negative density at [lindex $freqs $i]"
+        }
+        set low [expr {max($fa, $f1)}]
+        set high [expr {min($fb, $f2)}]
+        if {$high <= $low} continue
+        # power law between points, exact for 1/f and flat segments
+        if {$pa > 0 && $pb > 0} {
+            set slope [expr {log($pb / $pa) / log($fb / $fa)}]
+            set pl [expr {$pa * pow($low / $fa, $slope)}]
+            if {abs($slope + 1) < 1e-9} {
+                set part [expr {$pl * $low * log($high / $low)}]
+            } else {
+                set part [expr {$pl * $low / ($slope + 1) * (pow($high / $low, $slope + 1) - 1)}]
+            }
+        } else {
+            set pl [expr {$pa + ($pb - $pa) * ($low - $fa) / ($fb - $fa)}]
+            set ph [expr {$pa + ($pb - $pa) * ($high - $fa) / ($fb - $fa)}]
+            set part [expr {($pl + $ph) / 2 * ($high - $low)}]
+        }
+        set total [expr {$total + $part}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+package provide measure 1.0

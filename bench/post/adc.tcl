@@ -1,0 +1,31 @@
+source [file join [file dirname [info script]] .. lib measure.tcl]
+source [file join [file dirname [info script]] .. lib codes.tcl]
+
+set period 50e-9
+set first 5.5e-9
+set latency 2
+set marker 48
+
+set rows [measure::read_table [file join $::env(SIGNOFF_DIR) adc_codes.txt] 6]
+set times [measure::column $rows 0]
+set bits [list [measure::column $rows 1] [measure::column $rows 3] [measure::column $rows 5]]
+set threshold [expr {$::env(SIGNOFF_VDDD) / 2.0}]
+
+# code of sample n, read late in the cycle after its output edge
+set instants {}
+for {set sample 4} {$sample <= 51} {incr sample} {
+    lappend instants [expr {$first + ($sample + $latency) * $period + 40e-9}]
+}
+set sampled [codes::sample $times $bits $instants $threshold]
+set ramp [lrange $sampled 0 40]
+set tail [lrange $sampled 41 end]
+
+set faults [codes::ramp_faults $ramp 8]
+set misses [codes::latency_misses $tail [expr {$marker - 45}] $latency 0 7]
+
+puts "ramp codes: $ramp"
+puts "marker codes: $tail"
+puts "missing_codes = [dict get $faults missing]"
+puts "decreases = [dict get $faults decreases]"
+puts "latency_misses = $misses"
+puts "faults = [expr {[dict get $faults missing] + [dict get $faults decreases] + $misses}]"
