@@ -31,6 +31,9 @@ ccode0 code0 0 5f
 ccode1 code1 0 5f
 ccode2 code2 0 5f
 
+* codes only need decisions good to about 1 uA, so the looser tolerances
+* keep the run within its cpu budget
+.option reltol=1e-3 trtol=20
 .tran 0.1n {first+53*period+45n}
 .control
 save v(code0) v(code1) v(code2)

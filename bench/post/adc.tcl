@@ -11,17 +11,19 @@ set times [measure::column $rows 0]
 set bits [list [measure::column $rows 1] [measure::column $rows 3] [measure::column $rows 5]]
 set threshold [expr {$::env(SIGNOFF_VDDD) / 2.0}]
 
-# code of sample n, read late in the cycle after its output edge
+# output register late in each cycle, cycles 6 to 53
 set instants {}
-for {set sample 4} {$sample <= 51} {incr sample} {
-    lappend instants [expr {$first + ($sample + $latency) * $period + 40e-9}]
+for {set cycle 6} {$cycle <= 53} {incr cycle} {
+    lappend instants [expr {$first + $cycle * $period + 40e-9}]
 }
 set sampled [codes::sample $times $bits $instants $threshold]
+
+# ramp samples 4 to 44 leave in cycles 6 to 46, the rest is the marker
 set ramp [lrange $sampled 0 40]
 set tail [lrange $sampled 41 end]
 
 set faults [codes::ramp_faults $ramp 8]
-set misses [codes::latency_misses $tail [expr {$marker - 45}] $latency 0 7]
+set misses [codes::latency_misses $tail [expr {$marker - 47}] $latency 0 7]
 
 puts "ramp codes: $ramp"
 puts "marker codes: $tail"

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 90 80 90 {}
+L 4 -80 -10 -80 90 {}
+L 4 80 -10 80 90 {}
+L 7 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
+T {vdda} -75 4 0 0 0.2 0.2 {}
+L 7 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
+T {vssa} -75 24 0 0 0.2 0.2 {}
+L 7 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=iin dir=in}
+T {iin} -75 44 0 0 0.2 0.2 {}
+L 7 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=strobe dir=in}
+T {strobe} -75 64 0 0 0.2 0.2 {}
+L 7 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=out dir=out}
+T {out} 75 4 0 1 0.2 0.2 {}
+L 7 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=outb dir=out}
+T {outb} 75 24 0 1 0.2 0.2 {}
+T {@symname} -80 95 0 0 0.25 0.25 {}
+T {@name} -80 -30 0 0 0.2 0.2 {}
+T {out = 1 when current flows into iin} -80 120 0 0 0.18 0.18 {}

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# run a post script on files written into a fresh run folder
+proc run_post {script files {environment {}}} {
+    set folder [makeDirectory run[incr ::runs]]
+    foreach {name text} $files {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $folder
+    foreach {key value} $environment {
+        set ::env($key) $value
+    }
+    set failed [catch {exec tclsh [file join $::root bench post $script] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    return [list $failed $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+# bias start-up, three supply ramps
+
+proc ramps {settles {final 10e-6}} {
+    set lines {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set t [expr {$step * 10e-9}]
+        set row {}
+        foreach settle $settles ends $final {
+            if {$ends eq ""} { set ends 10e-6 }
+            set supply [expr {min(3.3, 3.3 * $t / 100e-9)}]
+            # current jumps to its final value once settled
+            set current [expr {$t < $settle ? 0.5 * $ends : $ends}]
+            lappend row $t $supply $t $current
+        }
+        lappend lines [join $row]
+    }
+    return [join $lines \n]\n
+}
+
+test bias-worst-either-order {the slowest of the three ramps is reported, wherever it is} -body {
+    set first [run_post bias_start.tcl [list bias_start.txt [ramps {1.5e-6 0.5e-6 0.7e-6}]]]
+    set last [run_post bias_start.tcl [list bias_start.txt [ramps {0.5e-6 0.7e-6 1.5e-6}]]]
+    list [lindex $first 0] [format %.2f [figure [lindex $first 1] settle_us]] [lindex $last 0] [format %.2f [figure [lindex $last 1] settle_us]]
+} -result {0 1.41 0 1.41}
+
+test bias-never-starts {an output that never starts reads the run after 90 % of the supply} -body {
+    set result [run_post bias_start.tcl [list bias_start.txt [ramps {0.5e-6 0.5e-6 0.5e-6} {10e-6 0 10e-6}]]]
+    format %.2f [figure [lindex $result 1] settle_us]
+} -result 3.91
+
+test bias-missing {a missing waveform file fails} -body {
+    lindex [run_post bias_start.tcl {}] 0
+} -result 1
+
+# input transconductor loop, three input levels
+
+proc loop_file {pole} {
+    set lines {}
+    for {set decade 3.0} {$decade <= 10} {set decade [expr {$decade + 0.02}]} {
+        set f [expr {pow(10, $decade)}]
+        # T = 1e4 / ((1 + j f/1e3)(1 + j f/pole))
+        set ar [expr {1 - $f * $f / (1e3 * $pole)}]
+        set ai [expr {$f / 1e3 + $f / $pole}]
+        set den [expr {$ar * $ar + $ai * $ai}]
+        lappend lines "$f [expr {1e4 * $ar / $den}] $f [expr {-1e4 * $ai / $den}]"
+    }
+    return [join $lines \n]\n
+}
+
+test vi-worst-either-order {the smallest margin of the three levels is reported, wherever it is} -body {
+    set low [run_post vi_loop.tcl [list vi_loop_low.txt [loop_file 1e7] vi_loop_mid.txt [loop_file 1e8] vi_loop_high.txt [loop_file 1e8]]]
+    set high [run_post vi_loop.tcl [list vi_loop_low.txt [loop_file 1e8] vi_loop_mid.txt [loop_file 1e8] vi_loop_high.txt [loop_file 1e7]]]
+    list [format %.0f [figure [lindex $low 1] phase_margin_deg]] [format %.0f [figure [lindex $high 1] phase_margin_deg]]
+} -result {52 52}
+
+test vi-garbled {a garbled loop file fails} -body {
+    lindex [run_post vi_loop.tcl [list vi_loop_low.txt "1 2 3\n" vi_loop_mid.txt [loop_file 1e8] vi_loop_high.txt [loop_file 1e8]]] 0
+} -result 1
+
+# whole-circuit ramp
+
+proc adc_trace {order} {
+    set period 50e-9
+    set first 5.5e-9
+    set lines {}
+    for {set step 0} {$step <= 2750} {incr step} {
+        set t [expr {$step * 1e-9}]
+        # sample whose code the output register shows at t
+        set shown [expr {int(floor(($t - $first - 2e-9) / $period)) - 2}]
+        if {$shown < 4} {
+            set code 0
+        } elseif {$shown <= 44} {
+            set code [expr {min(7, int(($shown - 4) * 8 / 41.0))}]
+        } else {
+            set code [expr {$shown >= 48 ? 7 : 0}]
+        }
+        set row {}
+        foreach bit $order {
+            lappend row $t [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+        }
+        lappend lines [join $row]
+    }
+    return [join $lines \n]\n
+}
+
+test adc-clean {an ideal 3-bit trace has no faults} -body {
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2}]] {SIGNOFF_VDDD 1.2}]
+    list [lindex $result 0] [figure [lindex $result 1] faults] [figure [lindex $result 1] latency_misses]
+} -result {0 0 0}
+
+test adc-swapped-bits {bits written in the wrong order show as faults} -body {
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {2 1 0}]] {SIGNOFF_VDDD 1.2}]
+    expr {[figure [lindex $result 1] faults] > 0}
+} -result 1
+
+test adc-missing {a missing code file fails} -body {
+    lindex [run_post adc.tcl {} {SIGNOFF_VDDD 1.2}] 0
+} -result 1
+
+cleanupTests
