@@ -41,9 +41,14 @@ set hold_diff [measure::column $rows 3]
 set gain_low [lindex $gain 0]
 set gm_out [expr {$gain_low / [lindex $hold_diff 0]}]
 set f3db ""
-foreach f $freqs g $gain {
-    if {$g < $gain_low / sqrt(2)} {
-        set f3db $f
+set corner [expr {$gain_low / sqrt(2)}]
+for {set i 1} {$i < [llength $freqs]} {incr i} {
+    set g0 [lindex $gain $i-1]
+    set g1 [lindex $gain $i]
+    if {$g0 >= $corner && $g1 < $corner} {
+        set f0 [lindex $freqs $i-1]
+        set f1 [lindex $freqs $i]
+        set f3db [expr {$f0 * pow($f1 / $f0, log($g0 / $corner) / log($g0 / $g1))}]
         break
     }
 }
