@@ -1,16 +1,20 @@
 GYRON supply current of one bit block in operation
 .include first_stage.spice
 
+vstart start 0 {first}
+vstop stop 0 {first+10*period}
+
 .tran 0.1n {first+10*period+30n}
-.meas tran block avg i(vblock) from={first} to={first+10*period}
-.meas tran shifters avg i(vshift) from={first} to={first+10*period}
-.meas tran bias avg i(vbias) from={first} to={first+10*period}
 .control
-save i(vblock) i(vshift) i(vbias)
+save i(vblock) i(vshift) i(vbias) v(start) v(stop)
 run
+let from = v(start)[0]
+let to = v(stop)[0]
+meas tran block avg i(vblock) from=$&from to=$&to
+meas tran shifters avg i(vshift) from=$&from to=$&to
+meas tran bias avg i(vbias) from=$&from to=$&to
 * three of the ten bias_gen outputs serve the block
-let total = -(block + shifters + 0.3 * bias)
-let idd = total * 1e3
+let idd = -(block + shifters + 0.3 * bias) * 1e3
 echo "idd_ma = $&idd"
 .endc
 .end

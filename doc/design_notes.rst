@@ -44,3 +44,36 @@ Mirror gain error of 0.09 to 0.25 %
 
 Mirror settling of 27 ns
    1.5 pF of mirror gate at the diode node and the capacitance at iin made the input regulation loop slow. Smaller units, a smaller compensation capacitor and a 20 uA amplifier tail gave 17 ns to 20 nA after a 40 uA step at ss_hot. This still takes most of the 16 ns acquisition window of the next S/H and is open.
+
+Sample-and-hold
+---------------
+
+Bias start-up deadlock
+   The nb branch was cascoded from pbc, which allowed a state with zero current. nb is now fed from an uncascoded source.
+
+Too many poles in the I-V converter loop
+   Two resistive gain stages and the followers left about 30 deg of phase margin. They were replaced by one weak-inversion stage with cascodes and a Miller capacitor from x to g7.
+
+Slow recovery after overload
+   Node x charged by 0.2 V during the three-times-full-scale overload of sh_acq and needed more than 10 ns to return. The input is now steered into a class-AB clamp at vdda/2 during hold, so the overload never reaches the converter.
+
+Slow bias nodes
+   The reference was kicked by the clamp, and the pcas and nmc gates by the signal swing. The reference is now separate and filtered, and the bias nodes are decoupled.
+
+Slow output tail
+   The output PMOS mirror carried about 1.8 pF of gate capacitance. It was resized.
+
+Trim steps off their weights
+   Narrow-width effect made the trim units unequal. Every bit is now built from equal-width fingers.
+
+Weak PMOS half of the switches at ss_cold
+   Body effect weakened the PMOS half of each transmission gate at 3.0 V. Its well is now tied to the hold side.
+
+Dynamic nonlinearity
+   Static linearity in track is 2.4 nA, but at 1 MHz the current that charges node x follows the nonlinear drain voltage of the pair, so the residual grows as (f/f_u) times the pair's nonlinearity. Raising Ie from 15 to 25 uA at the same gm halved it (0.14 % to 0.07 % in a stand-alone deck). The compensation needed for 60 deg of margin brings it back to 0.12 % at tt in sh_lin. This is the main linearity limit of the first cut and is open.
+
+Noise, attempt 1
+   sh_noise read 105.3 nA at tt, 94.8 nA at ss_cold, 78.8 nA at ss_hot and 139.0 nA at ff_cold (schematic, trim code 0, 2026-12-21), against the 15 nA row and the plan's estimate of 20 to 27 nA. The frozen part dominates (92 nA at ss_cold). Its main contributors in .noise are the loop amplifier pair, its helper current sources, its tail and its load resistor. Above the loop crossover and up to about 300 MHz the amplifier's gain of about 11 carries their noise onto the hold nodes, so the plan's assumption of kT/C noise times gm does not hold for this topology. The output part (24 nA at ss_cold) comes mostly from the 5 kOhm folded-cascode degeneration and from M1 and M2. Every switch that is on, and every rppd and rsil resistor, gives positive noise in .noise.
+
+Ringing with the bit cell input
+   The regulated common-gate input of mirror2x is underdamped with the S/H output capacitance (about 100 fF with wiring). The pair rings at about 170 MHz, the S/H output overshoots by about 7 uA, and acquisition grows by 5 to 8 ns. With an ideal load an earlier version acquired in 14 ns at ss_cold, while sh_acq with bit cell 1 as load reads 20.75 to 22 ns.

@@ -94,16 +94,16 @@ proc adc_trace {order} {
     set period 50e-9
     set first 5.5e-9
     set lines {}
-    for {set step 0} {$step <= 2750} {incr step} {
+    for {set step 0} {$step <= 3550} {incr step} {
         set t [expr {$step * 1e-9}]
         # sample whose code the output register shows at t
         set shown [expr {int(floor(($t - $first - 2e-9) / $period)) - 2}]
-        if {$shown < 4} {
+        if {$shown < 20} {
             set code 0
-        } elseif {$shown <= 44} {
-            set code [expr {min(7, int(($shown - 4) * 8 / 41.0))}]
+        } elseif {$shown <= 60} {
+            set code [expr {min(7, int(($shown - 20) * 8 / 41.0))}]
         } else {
-            set code [expr {$shown >= 48 ? 7 : 0}]
+            set code [expr {$shown >= 64 ? 7 : 0}]
         }
         set row {}
         foreach bit $order {
