@@ -79,17 +79,17 @@ C {lab_pin.sym} 360 560 0 1 {name=l48 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 620 530 0 0 {name=Cvr model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 500 0 1 {name=l49 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 620 560 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 530 0 0 {name=MPtail l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 530 0 0 {name=MPtail l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 500 0 1 {name=l51 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 530 0 0 {name=l52 sig_type=std_logic lab=vbp0}
 C {lab_pin.sym} 900 560 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 900 530 0 1 {name=l54 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 530 0 0 {name=MPa l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 530 0 0 {name=MPa l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 500 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 530 0 0 {name=l56 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 1160 560 0 1 {name=l57 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1160 530 0 1 {name=l58 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 530 0 0 {name=MPb l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 530 0 0 {name=MPb l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 500 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1380 530 0 0 {name=l60 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1420 560 0 1 {name=l61 sig_type=std_logic lab=ld}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 1940 500 0 1 {name=l67 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1900 530 0 0 {name=l68 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1940 560 0 1 {name=l69 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1940 530 0 1 {name=l70 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 100 710 0 0 {name=Cc model=cap_cmim w=3e-06 l=3e-06 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 680 0 1 {name=l71 sig_type=std_logic lab=h}
+C {sg13g2_pr/cap_cmim.sym} 100 710 0 0 {name=Cc model=cap_cmim w=9e-06 l=9e-06 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 680 0 1 {name=l71 sig_type=std_logic lab=hz}
 C {lab_pin.sym} 100 740 0 1 {name=l72 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 710 0 0 {name=MPcg l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 680 0 1 {name=l73 sig_type=std_logic lab=iin}
@@ -266,3 +266,7 @@ C {lab_pin.sym} 1920 1890 0 1 {name=l188 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 100 2040 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 2010 0 1 {name=l189 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 100 2070 0 1 {name=l190 sig_type=std_logic lab=vssa}
+T {loop zero} 1400 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 710 0 0 {name=Rz w=0.5e-6 l=20e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 680 0 1 {name=l191 sig_type=std_logic lab=h}
+C {lab_pin.sym} 1400 740 0 1 {name=l192 sig_type=std_logic lab=hz}
