@@ -3,7 +3,6 @@ GYRON input transconductor loop gain, Tian's double injection
 vdda vdda 0 {vdd}
 
 xbias vdda 0 ib_opamp ib_vi ib_2 ib_3 ib_4 ib_5 ib_6 ib_7 ib_8 ib_9 bias_gen
-xspare2 ib_2 ib_2 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
 xspare3 ib_3 ib_3 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
 xspare4 ib_4 ib_4 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
 xspare5 ib_5 ib_5 vdda vdda sg13_hv_pmos w=10u l=2u ng=1 m=1
@@ -25,9 +24,20 @@ iprobe 0 drive dc 0 ac 0
 xout vdda 0 gate fb vcm iout ib_vi vi_out
 xwire iout 0 cparasitic C=50f
 
-* s/h1 input stand-in, a low-impedance node near vdda/2
-xload_n iout iout 0 0 sg13_hv_nmos w=5u l=5u ng=1 m=1
-xload_p iout iout vdda vdda sg13_hv_pmos w=20u l=5u ng=1 m=1
+* s/h1 tracking as the load, its output into 500 ohm at vdda/2
+vhalf half 0 {vdd/2}
+vtrack track_source 0 {vdd}
+rtrack track_source track 50
+vtrackb trackb_source 0 0
+rtrackb trackb_source trackb 50
+vtrim trim_low 0 0
+rtrim0 trim_low trim0 10k
+rtrim1 trim_low trim1 10k
+rtrim2 trim_low trim2 10k
+rtrim3 trim_low trim3 10k
+rtrim4 trim_low trim4 10k
+xsh vdda 0 iout held track trackb ib_2 trim0 trim1 trim2 trim3 trim4 sh
+xload held half 0 rppd w=1e-6 l=2e-6 b=0 m=1
 
 .control
 * tv and ti are the returned ratios of the voltage and the current injection
