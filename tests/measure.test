@@ -120,6 +120,18 @@ test segment-too-few {more parameters than points fail} -body {
     measure::segment_fit {1 2 3} {0 1 2} {1 2 3}
 } -returnCodes error -match glob -result {*parameters*}
 
+# crossings
+
+test crossings-edges {rising and falling crossings are told apart and interpolated} -body {
+    set times {0 1 2 3 4}
+    set values {0 2 2 0 0}
+    list [measure::crossings $times $values 1 rise] [measure::crossings $times $values 1 fall]
+} -result {0.5 2.5}
+
+test crossings-bad-edge {an edge other than rise or fall fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
 # settling time
 
 proc exponential {tau step start stop} {

@@ -88,6 +88,85 @@ test vi-garbled {a garbled loop file fails} -body {
     lindex [run_post vi_loop.tcl [list vi_loop_low.txt "1 2 3\n" vi_loop_mid.txt [loop_file 1e8] vi_loop_high.txt [loop_file 1e8]]] 0
 } -result 1
 
+test sh-loop-worst-either-order {the smallest margin of the four cases is reported, wherever it is} -body {
+    set first [run_post sh_loop.tcl [list sh_loop_low.txt [loop_file 1e7] sh_loop_mid.txt [loop_file 1e8] sh_loop_high.txt [loop_file 1e8] sh_loop_hold.txt [loop_file 1e8]]]
+    set last [run_post sh_loop.tcl [list sh_loop_low.txt [loop_file 1e8] sh_loop_mid.txt [loop_file 1e8] sh_loop_high.txt [loop_file 1e8] sh_loop_hold.txt [loop_file 1e7]]]
+    list [format %.0f [figure [lindex $first 1] phase_margin_deg]] [format %.0f [figure [lindex $last 1] phase_margin_deg]]
+} -result {52 52}
+
+test sh-loop-missing {a missing case fails} -body {
+    lindex [run_post sh_loop.tcl [list sh_loop_low.txt [loop_file 1e8]]] 0
+} -result 1
+
+# s/h linearity: held samples with a known cubic
+
+proc held_trace {c3} {
+    set pi [expr {acos(-1.0)}]
+    set amplitude 17.8e-6
+    set lines {}
+    set worst 0.0
+    for {set step 0} {$step <= 5040} {incr step} {
+        # integer steps of 0.5 ns keep the edges exact
+        set t [expr {$step * 0.5e-9}]
+        set cycle [expr {($step - 11) / 100}]
+        set edge [expr {5.5e-9 + $cycle * 50e-9}]
+        set phi1 [expr {($step - 11) % 100 < 50 ? 3.3 : 0.0}]
+        set s [expr {$amplitude * sin(2 * $pi * 1e6 * $edge)}]
+        lappend lines "$t [expr {$s + $c3 * $s * $s * $s}] $t $phi1"
+        if {$cycle >= 10} {
+            set worst [expr {max($worst, abs(sin(3 * 2 * $pi * 1e6 * $edge)))}]
+        }
+    }
+    set expected [expr {100 * $c3 * pow($amplitude, 3) / 4 * $worst / 20e-6}]
+    return [list [join $lines \n]\n $expected]
+}
+
+test sh-lin-known-cubic {a held cubic reads its own third-harmonic residual} -body {
+    lassign [held_trace [expr {0.004 / 17.8e-6 / 17.8e-6}]] text expected
+    set result [run_post sh_lin.tcl [list sh_lin.txt $text]]
+    expr {abs([figure [lindex $result 1] deviation_pct] / $expected - 1) < 0.01}
+} -result 1
+
+test sh-lin-linear {a linear held trace reads almost nothing} -body {
+    lassign [held_trace 0.0] text expected
+    set result [run_post sh_lin.tcl [list sh_lin.txt $text]]
+    expr {[figure [lindex $result 1] deviation_pct] < 0.001}
+} -result 1
+
+test sh-lin-short {a run with too few hold phases fails} -body {
+    lindex [run_post sh_lin.tcl [list sh_lin.txt "0 0 0 0\n1e-9 0 1e-9 3.3\n2e-9 0 2e-9 0\n"]] 0
+} -result 1
+
+# s/h acquisition: one pole after the overload
+
+proc acquisition_trace {tau} {
+    set lines {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        # integer steps of 0.02 ns from 480 ns, phi2 is the low half of the clock
+        set t [expr {480e-9 + $step * 0.02e-9}]
+        set phi2 [expr {($step + 1225) % 2500 >= 1250 ? 3.3 : 0.0}]
+        set track [expr {5.5e-9 + 10 * 50e-9 + 25e-9}]
+        set current [expr {$t < $track ? 60e-6 : -20e-6 + 80e-6 * exp(-($t - $track) / $tau)}]
+        lappend lines "$t $current $t $phi2"
+    }
+    return [join $lines \n]\n
+}
+
+test sh-acq-one-pole {a 1 ns pole settles 80 uA to 20 nA in 1 ns ln(4000)} -body {
+    set result [run_post sh_acq.tcl [list sh_acq.txt [acquisition_trace 1e-9]]]
+    format %.1f [figure [lindex $result 1] acquisition_ns]
+} -result 8.3
+
+test sh-acq-garbled {a garbled trace fails} -body {
+    lindex [run_post sh_acq.tcl [list sh_acq.txt "0 1 2\n"]] 0
+} -result 1
+
+# s/h noise
+
+test sh-noise-missing {a run folder without the noise listings fails} -body {
+    lindex [run_post sh_noise.tcl {}] 0
+} -result 1
+
 # whole-circuit ramp
 
 proc adc_trace {order} {

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table sine_fit line_fit segment_fit settling_time phase_margin integrate_psd
+    namespace export read_table sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -199,6 +199,25 @@ proc measure::segment_fit {x groups y} {
     return [dict create slope [lindex $coefficients 0] offsets $offsets residuals $residuals max_residual $worst]
 }
 
+# times where values cross threshold going up (rise) or down (fall)
+proc measure::crossings {times values threshold edge} {
+    set count [Check crossings $times $values]
+    if {$edge ni {rise fall}} {
+        error "measure: crossings takes rise or fall, not '$edge'"
+    }
+    set found {}
+    for {set i 1} {$i < $count} {incr i} {
+        set v0 [lindex $values $i-1]
+        set v1 [lindex $values $i]
+        if {$edge eq "rise" ? ($v0 < $threshold && $v1 >= $threshold) : ($v0 >= $threshold && $v1 < $threshold)} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * double($threshold - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
 proc measure::settling_time {times values final tol start} {
     set count [Check settling_time $times $values]
     foreach {name value} [list final $final tol $tol start $start] {
@@ -229,7 +248,7 @@ proc measure::settling_time {times values final tol start} {
     set t1 [lindex $times $last+1]
     set e0 [expr {abs([lindex $values $last] - $final)}]
     set e1 [expr {abs([lindex $values $last+1] - $final)}]
-    set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $tol) / ($e0 - $e1)}]
+    set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * double($e0 - $tol) / ($e0 - $e1)}]
     return [expr {max(0.0, $crossing - $start)}]
 }
 
@@ -273,6 +292,25 @@ proc measure::phase_margin {freqs re im} {
     error "measure: loop gain never falls through 1 within the sweep"
 }
 
+# smallest phase margin over loop-gain files of f re f im, with a line for each
+proc measure::worst_margin {paths} {
+    if {![llength $paths]} {
+        error "measure: worst_margin has no files"
+    }
+    set worst ""
+    set lines {}
+    foreach path $paths {
+        set rows [read_table $path 4]
+        set margin [phase_margin [column $rows 0] [column $rows 1] [column $rows 3]]
+        set pm [dict get $margin pm_deg]
+        lappend lines [format "%s: unity gain at %.1f MHz, margin %.1f deg" [file rootname [file tail $path]] [expr {[dict get $margin unity_hz] / 1e6}] $pm]
+        if {$worst eq "" || $pm < $worst} {
+            set worst $pm
+        }
+    }
+    return [dict create pm_deg $worst lines $lines]
+}
+
 proc measure::integrate_psd {freqs psd f1 f2} {
     set count [Check integrate_psd $freqs $psd]
     if {$f2 <= $f1 || $f1 < [lindex $freqs 0] || $f2 > [lindex $freqs end]} {
@@ -303,8 +341,8 @@ proc measure::integrate_psd {freqs psd f1 f2} {
                 set part [expr {$pl * $low / ($slope + 1) * (pow($high / $low, $slope + 1) - 1)}]
             }
         } else {
-            set pl [expr {$pa + ($pb - $pa) * ($low - $fa) / ($fb - $fa)}]
-            set ph [expr {$pa + ($pb - $pa) * ($high - $fa) / ($fb - $fa)}]
+            set pl [expr {$pa + ($pb - $pa) * double($low - $fa) / ($fb - $fa)}]
+            set ph [expr {$pa + ($pb - $pa) * double($high - $fa) / ($fb - $fa)}]
             set part [expr {($pl + $ph) / 2 * ($high - $low)}]
         }
         set total [expr {$total + $part}]

@@ -15,17 +15,16 @@ set phase [measure::column $rows 3]
 # the track phase after the overload: phi2 rises after 530 ns and falls again
 set threshold [expr {[tcl::mathfunc::max {*}$phase] / 2}]
 set start ""
+foreach edge [measure::crossings $times $phase $threshold rise] {
+    if {$edge > 530e-9} {
+        set start $edge
+        break
+    }
+}
 set stop ""
-for {set i 1} {$i < [llength $times]} {incr i} {
-    set t0 [lindex $times $i-1]
-    set t1 [lindex $times $i]
-    set v0 [lindex $phase $i-1]
-    set v1 [lindex $phase $i]
-    set crossing [expr {$v0 == $v1 ? $t1 : $t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
-    if {$start eq "" && $t0 > 530e-9 && $v0 < $threshold && $v1 >= $threshold} {
-        set start $crossing
-    } elseif {$start ne "" && $v0 >= $threshold && $v1 < $threshold} {
-        set stop $crossing
+foreach edge [measure::crossings $times $phase $threshold fall] {
+    if {$start ne "" && $edge > $start} {
+        set stop $edge
         break
     }
 }

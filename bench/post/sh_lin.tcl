@@ -15,18 +15,7 @@ set current [measure::column $rows 1]
 set phase [measure::column $rows 3]
 
 # phi1 falls at the end of each hold phase
-set high [tcl::mathfunc::max {*}$phase]
-set threshold [expr {$high / 2}]
-set falls {}
-for {set i 1} {$i < [llength $times]} {incr i} {
-    set v0 [lindex $phase $i-1]
-    set v1 [lindex $phase $i]
-    if {$v0 >= $threshold && $v1 < $threshold} {
-        set t0 [lindex $times $i-1]
-        set t1 [lindex $times $i]
-        lappend falls [expr {$t0 + ($t1 - $t0) * ($v0 - $threshold) / ($v0 - $v1)}]
-    }
-}
+set falls [measure::crossings $times $phase [expr {[tcl::mathfunc::max {*}$phase] / 2}] fall]
 if {[llength $falls] < $count} {
     puts stderr "sh_lin: found [llength $falls] hold phases, need $count"
     exit 1

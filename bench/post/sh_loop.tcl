@@ -1,19 +1,10 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 # worst phase margin over the input levels and the hold phase
-set worst ""
-foreach case {low mid high hold} {
-    if {[catch {
-        set rows [measure::read_table [file join $::env(SIGNOFF_DIR) sh_loop_$case.txt] 4]
-        set margin [measure::phase_margin [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3]]
-    } message]} {
-        puts stderr "sh_loop: $case: $message"
-        exit 1
-    }
-    set pm [dict get $margin pm_deg]
-    puts [format "%s: unity gain at %.1f MHz, margin %.1f deg" $case [expr {[dict get $margin unity_hz] / 1e6}] $pm]
-    if {$worst eq "" || $pm < $worst} {
-        set worst $pm
-    }
+set paths [lmap case {low mid high hold} {file join $::env(SIGNOFF_DIR) sh_loop_$case.txt}]
+if {[catch {set result [measure::worst_margin $paths]} message]} {
+    puts stderr "sh_loop: $message"
+    exit 1
 }
-puts [format "phase_margin_deg = %.2f" $worst]
+puts [join [dict get $result lines] \n]
+puts [format "phase_margin_deg = %.2f" [dict get $result pm_deg]]
