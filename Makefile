@@ -31,6 +31,7 @@ build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl
 
 sim: all
 	signoff sim signoff/gyron.toml adc --corner tt
+	@cat build/signoff/gyron.sim.adc/spec/adc/tt/post.log
 
 test:
 	tclsh tests/all.tcl
