@@ -97,3 +97,18 @@ Noise, attempts 1 and 2
 
 Ringing with the bit cell input
    The regulated common-gate input of mirror2x is underdamped with the S/H output capacitance (about 100 fF with wiring). The pair rings at about 170 MHz, the S/H output overshoots by about 7 uA, and acquisition grows by 5 to 8 ns. With an ideal load an earlier version acquired in 14 ns at ss_cold, while sh_acq with bit cell 1 as load reads 20.75 to 22 ns.
+
+First stage in the pipeline
+---------------------------
+
+Residue not settled at the slow corners
+   The gain bench changes the input every sample and alternates between the outer segments, so both DAC units switch and the residue moves by up to 40 uA between samples. The first-stage gain error read -0.13 % at tt and +0.11 % at ff_cold with trim code +5, but -14.85 % at ss_cold and -13.80 % at ss_hot (gain, schematic, 2026-12-21). sh_acq passes at ss_cold (17.05 ns), so S/H1 has acquired. The residue out of mirror2x still moves when S/H2 samples it, because the mirror settles in about 20 ns at the slow corners, against about 7 ns that the pipeline leaves after the DAC switches. This is open. The whole-circuit ramp still converts correctly at every corner, because on a slow ramp the residue moves little between samples and the 1.5-bit redundancy absorbs the rest.
+
+Whole-circuit operating point
+   ngspice found no operating point for the whole 3-bit circuit at tt, and none with any option tried at ss_cold, although every block alone converges. With rshunt=1e12 the tt point converged through source stepping in 36 s, but not at ss_cold. The adc bench now starts from a 10 ns supply ramp with uic, as a power-up, and the ramp begins after 20 cycles, because the bias at ss_cold needs about 1.1 us. rshunt=1e12 stays in the options: it adds 1.6 pA at 1.6 V to each node, and it gives the hold nodes of an S/H in hold a DC path.
+
+CPU time of the whole-circuit run
+   At reltol=1e-4 the 2.7 us run advanced about 100 ns in 72 s at tt, so the whole run would have taken about 33 minutes. Most of the time went into device evaluation at 23 accepted points per nanosecond around the clock edges. The adc bench judges codes only, and decisions need about 1 uA in 20 uA, so its deck sets reltol=1e-3 and trtol=20, which cut the iterations by 2.8 times.
+
+Trim law broken in the pipeline
+   The trim bench at tt (2026-12-21, committed code +5 at the time) read a first-stage gain error of -0.134 % at code +5, +0.054 % at +6, -17.23 % at +4, -12.37 % at -16 and +1.72 % at +15. Codes +5, +6 and +15 follow the square-root law (about 0.19 % a code), while +4 and -16 fall by 12 to 17 %, the same size as the misses of the gain bench at ss_cold and ss_hot. One mechanism is likely behind all of them: a residue that recovers slowly after a large step, for example when the S/H1 output overshoots below -30 uA and cuts off the mirror2x input, which then needs 37 to 43 ns. This is inferred, not proven, and is open. The committed code is +6, the best one found at tt.

@@ -13,7 +13,28 @@ The signed-off circuit is a 3-bit demonstrator in transistors: an on-chip input 
 
 ## Results
 
-RESULTS_TABLE
+Figures of the last whole `signoff run signoff/gyron.toml` (schematic netlists with estimated wire loads, ngspice 45, 2026-12-21). No block is drawn yet, so no figure is from an extracted layout. The verdict of that run is SIGNOFF OPEN: every miss stands in signoff/pending with its reason.
+
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| function_typical, function | adc.faults | max 0 | 0 | 0 | 0 | 0 | met |
+| sh_linearity | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0477 | 0.0551 | 0.0874 | 0.0241 | met, stretch missed at ss corners |
+| sh_acquisition | sh_acq.acquisition_ns | max 20 ns | 14.79 | 17.05 | 21.08 | 9.01 | missed at ss_hot |
+| sh_noise (estimate from .noise) | sh_noise.input_na | max 15 nA | 95.3 | 84.8 | 71.0 | 128.0 | missed |
+| sh_stability | sh_loop.phase_margin_deg | min 60 deg | 73.0 | 72.5 | 81.3 | 64.8 | met |
+| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 93.0 | 94.9 | 93.9 | 68.4 | met |
+| dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0702 | | | | met (50 samples at tt) |
+| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.134 | -14.85 | -13.80 | 0.109 | missed at ss corners |
+| gain_untrimmed | gain.untrimmed_pct | reported | -1.080 | -15.83 | -14.72 | -0.845 | reported |
+| bitblock_current | supply.idd_ma | max 3.2 mA | 1.375 | | | | met |
+| bias_startup | bias_start.settle_us | max 2 us | 1.124 | 1.079 | 1.237 | 1.006 | met |
+| trim_best (own) | trim.neighbours_better | max 0 | see below | | | | see below |
+| trim_span_low, trim_span_high (own) | trim.span_low_pct, trim.span_high_pct | reported | -12.37, +1.72 | | | | reported |
+| dac_unit_current (own) | unit.unit_ua | reported | 20.07 | 17.47 | 17.20 | 24.06 | reported |
+| model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built |
+| logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built |
+
+The figures above were taken with trim code +5. The trim bench of a separate run at tt (same netlists, 2026-12-21) then found code +6 better (+0.054 % against -0.134 %), and code +6 is now committed in design/trim_code.spice. Code +4 read -17.23 % in that run, which the design notes discuss.
 
 ## Use
 
@@ -39,7 +60,20 @@ CI (`.ci/run`) installs its Debian packages, prints signoff/pending and runs `ma
 
 ## CPU time
 
-CPU_TABLE
+Each figure is the wall time of one bench at one corner inside the last whole signoff run, with eight runs sharing the eight cores of the machine, one thread each. The whole run took 36 minutes on 8 cores (158 CPU minutes).
+
+| Bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| adc (whole circuit, 3.5 us) | 14.8 min | 14.9 min | 14.3 min | 15.5 min |
+| sh_lin | 6.2 min | 5.9 min | 5.7 min | 6.5 min |
+| gain | 5.4 min | 5.8 min | 4.9 min | 5.9 min |
+| trim (tt only) | 14.8 min | | | |
+| supply (tt only) | 2.8 min | | | |
+| sh_acq | 2.4 min | 2.3 min | 2.2 min | 2.5 min |
+| bias_start, sh_loop, vi_loop, sh_noise, unit | under 0.3 min each | | | |
+| dac_mm (50 samples, tt only) | 13 s in all | | | |
+
+The whole-circuit bench stays under its 20-minute budget at every corner. The other benches together take about 32 minutes at tt and about 15 minutes at each other corner, over the 12-minute budget. The trim bench (five runs of the first stage) and sh_lin are the largest parts.
 
 ## Files
 
