@@ -24,19 +24,19 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - fatal
      - Square-law pairs without degeneration at about 0.3 V overdrive, PMOS where an NMOS tail would have under 0.25 V.
      - S/H benches at ss_cold; rows sh_linearity, gain_trimmed
-     - open until every corner passes
+     - sh_linearity met at ss_cold (0.0551 %); gain_trimmed missed at ss_cold on residue settling, not on headroom
    * - R3
      - Degeneration flattened the trim law to about +-0.3 % over 32 codes.
      - serious
      - Square-law pairs keep the square-root gain law, -3.25 % to +2.96 %.
      - trim bench at codes -16 and +15 at tt; row gain_trimmed
-     - open until the span is measured
+     - open: codes +5, +6 and +15 follow the law, but -16 and +4 read -12 % and -17 % in the pipeline
    * - R4
      - A +-0.45 V hold-node swing turned one half of each transmission gate off and bent the feed-through with the signal (0.27 %).
      - serious
      - About +-0.1 V of hold-node swing, inside the window where both halves conduct.
      - row sh_linearity at ss_cold
-     - open until every corner passes
+     - closed (0.0551 % at ss_cold)
    * - R5
      - The S/H noise budget did not close, and integrating to (pi/2) f_3dB counted only 64 % of the noise frozen on the hold capacitors.
      - fatal for the row
@@ -60,13 +60,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - A 16 ns window at the slow corners, acquisition budgeted at 15 ns after a three-times-full-scale overload.
      - bench sh_acq with the overload during hold; rows sh_acquisition, gain_trimmed
-     - open until every corner passes
+     - open: 21.08 ns at ss_hot
    * - R9
      - The CPU caps did not add up to the 30-minute aim of CI.
      - serious
      - A 50-cycle whole-circuit run, the other benches under 12 minutes per corner, real times recorded.
      - CPU times in the README
-     - open until measured
+     - open: the whole circuit takes 14 to 16 minutes a corner, the other benches about 32 minutes at tt
    * - R10
      - bias_gen had eight outputs for nine bias ports.
      - minor
@@ -78,13 +78,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - minor
      - The square-root span is the 32-code reading of +-3.2 %.
      - trim bench at codes -16 and +15 at tt
-     - open until the span is measured
+     - open: -12.37 % at -16 and +1.72 % at +15
    * - S1
      - A constant-gm bias follows 1/(mobility R^2), so the 20 uA DAC unit spans about 15 to 26 uA over temperature and the S/H tail nearly steers fully at -20 C. Block benches fed with an ideal 10 uA hid it.
      - serious
      - bias_gen is designed for a flat output current over temperature (resistor coefficient against mobility), and every block bench takes its bias from bias_gen.
-     - block benches with bias_gen at every corner; bias_gen output current per corner in the design notes
-     - open until every corner passes
+     - block benches with bias_gen at every corner; own row dac_unit_current at every corner
+     - open: flat over temperature (10.15 to 10.08 uA at tt), but the DAC unit spans 17.2 to 24.1 uA over the resistor corners
    * - S2
      - A gain bench reading S/H2's held samples includes S/H2's gain, so the trim nulls the wrong quantity (an error of +0.8 % ships while the row reads zero).
      - serious
@@ -96,7 +96,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The gain bench changes the level every sample at 20 MS/s, alternating between the outer segments so that both DAC units switch, and judges every first sample after a change.
      - bench gain; model bench (not built yet)
-     - closed for the gain bench
+     - closed for the gain bench, which now shows the miss at ss_cold and ss_hot
    * - S4
      - The noise budget left out the signal mirrors (the 2x mirror adds about 18 nA a stage, the vi output mirror about 21 nA), which takes the converter under 50 dB.
      - serious

@@ -13,7 +13,7 @@ The signed-off circuit is a 3-bit demonstrator in transistors: an on-chip input 
 
 ## Results
 
-Figures of the last whole `signoff run signoff/gyron.toml` (schematic netlists with estimated wire loads, ngspice 45, 2026-12-21). No block is drawn yet, so no figure is from an extracted layout. The verdict of that run is SIGNOFF OPEN: every miss stands in signoff/pending with its reason.
+Figures of the last whole `signoff run signoff/gyron.toml`, made by .ci/run in a fresh clone (schematic netlists with estimated wire loads, ngspice 45, 2026-12-21). No block is drawn yet, so no figure is from an extracted layout. The verdict of that run is SIGNOFF OPEN: every miss stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -24,17 +24,17 @@ Figures of the last whole `signoff run signoff/gyron.toml` (schematic netlists w
 | sh_stability | sh_loop.phase_margin_deg | min 60 deg | 73.0 | 72.5 | 81.3 | 64.8 | met |
 | vi_stability | vi_loop.phase_margin_deg | min 60 deg | 93.0 | 94.9 | 93.9 | 68.4 | met |
 | dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0702 | | | | met (50 samples at tt) |
-| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.134 | -14.85 | -13.80 | 0.109 | missed at ss corners |
+| gain_trimmed | gain.trimmed_pct | +-0.3 % | 0.0535 | -14.67 | -13.58 | 0.298 | missed at ss corners |
 | gain_untrimmed | gain.untrimmed_pct | reported | -1.080 | -15.83 | -14.72 | -0.845 | reported |
 | bitblock_current | supply.idd_ma | max 3.2 mA | 1.375 | | | | met |
 | bias_startup | bias_start.settle_us | max 2 us | 1.124 | 1.079 | 1.237 | 1.006 | met |
-| trim_best (own) | trim.neighbours_better | max 0 | see below | | | | see below |
+| trim_best (own) | trim.neighbours_better | max 0 | 0 | | | | met |
 | trim_span_low, trim_span_high (own) | trim.span_low_pct, trim.span_high_pct | reported | -12.37, +1.72 | | | | reported |
 | dac_unit_current (own) | unit.unit_ua | reported | 20.07 | 17.47 | 17.20 | 24.06 | reported |
 | model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built |
 | logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built |
 
-The figures above were taken with trim code +5. The trim bench of a separate run at tt (same netlists, 2026-12-21) then found code +6 better (+0.054 % against -0.134 %), and code +6 is now committed in design/trim_code.spice. Code +4 read -17.23 % in that run, which the design notes discuss.
+The committed trim code is +6 (design/trim_code.spice), chosen at tt. Codes +5 and +7 are the neighbours that the trim bench checks. The span of the trim in the pipeline is far from the square-root law at code -16, which the design notes discuss.
 
 ## Use
 
@@ -60,7 +60,7 @@ CI (`.ci/run`) installs its Debian packages, prints signoff/pending and runs `ma
 
 ## CPU time
 
-Each figure is the wall time of one bench at one corner inside the last whole signoff run, with eight runs sharing the eight cores of the machine, one thread each. The whole run took 36 minutes on 8 cores (158 CPU minutes).
+Each figure is the wall time of one bench at one corner inside a whole signoff run in the work tree (2026-12-21), with eight runs sharing the eight cores of the machine, one thread each. That run took 36 minutes on 8 cores (158 CPU minutes), and the whole of .ci/run in a fresh clone took 41 minutes (186 CPU minutes, with the planted faults).
 
 | Bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
