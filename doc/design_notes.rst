@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met during design, with its cause and the fix. Figures name the bench or deck, the corner and the date of the run. "By-hand deck" means an ngspice deck outside the project, run on the schematic netlist with the same corner sections as the benches.
+Each entry is a failure met during design, with its cause and the fix. Figures name the bench or deck, the corner and the date of the run. "By-hand deck" means an ngspice deck outside the project, run on the schematic netlist with the same corner sections as the benches. A figure given without a bench or deck name comes from such a by-hand deck, run on the schematic on 2026-12-21.
 
 Bias generator
 --------------
@@ -112,3 +112,9 @@ CPU time of the whole-circuit run
 
 Trim law broken in the pipeline
    The trim bench at tt (2026-12-21, committed code +5 at the time) read a first-stage gain error of -0.134 % at code +5, +0.054 % at +6, -17.23 % at +4, -12.37 % at -16 and +1.72 % at +15. Codes +5, +6 and +15 follow the square-root law (about 0.19 % a code), while +4 and -16 fall by 12 to 17 %, the same size as the misses of the gain bench at ss_cold and ss_hot. One mechanism is likely behind all of them: a residue that recovers slowly after a large step, for example when the S/H1 output overshoots below -30 uA and cuts off the mirror2x input, which then needs 37 to 43 ns. This is inferred, not proven, and is open. The committed code is +6, the best one found at tt.
+
+Benches
+-------
+
+Trim codes lost between runs
+   The first trim bench kept the neighbouring codes as vectors, which stay behind in the plot of the run that made them, so after the first reset the next alterparam read an empty value and the bench gave no figure (whole signoff run in the work tree, 2026-12-21). The codes are now kept as plain control variables.
