@@ -2,15 +2,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := bias_gen opamp vi_out clkgen sh mirror2x dac comparator level_down
+CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic sim test check clean
+.PHONY: all netlists logic layouts sim test check clean
 
-all: netlists logic
+all: netlists logic layouts
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,13 @@ build/netlist/%.spice: design/%.sch
 	@test -s $@
 
 logic: build/logic/correct_2.spice
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@
 
 build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
 	@mkdir -p $(@D)
