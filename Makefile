@@ -7,10 +7,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layouts sim test check clean
+.PHONY: all netlists logic layouts plots sim test check clean
 
 all: netlists logic layouts
 
@@ -26,10 +27,18 @@ logic: build/logic/correct_2.spice
 
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+# magic writes no EXTBlock over rppd, which the kit's extraction needs to see the resistor
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1
 	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+plots: doc/dac_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
 	@mkdir -p $(@D)
