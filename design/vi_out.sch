@@ -54,7 +54,7 @@ C {lab_pin.sym} 540 200 0 1 {name=l28 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=2u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l29 sig_type=std_logic lab=sb1}
 C {lab_pin.sym} 0 430 0 0 {name=l30 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R2 w=2u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 400 0 0 {name=R2 w=2u l=570u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 370 0 0 {name=l31 sig_type=std_logic lab=sb2}
 C {lab_pin.sym} 260 430 0 0 {name=l32 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=R3 w=2u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
@@ -79,10 +79,10 @@ C {lab_pin.sym} 540 600 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=R6 w=6u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l47 sig_type=std_logic lab=sf}
 C {lab_pin.sym} 780 630 0 0 {name=l48 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R7 w=2u l=20u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R7 w=2u l=30u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 0 830 0 0 {name=l50 sig_type=std_logic lab=sp1}
-C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=R8 w=2u l=20u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=R8 w=2u l=30u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l51 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 260 830 0 0 {name=l52 sig_type=std_logic lab=sp2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=M10 l=1u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -110,14 +110,38 @@ C {lab_pin.sym} 20 1370 0 1 {name=l69 sig_type=std_logic lab=iout}
 C {lab_pin.sym} -20 1400 0 0 {name=l70 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 20 1430 0 1 {name=l71 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 20 1400 0 1 {name=l72 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M15 l=8u w=240u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M15 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l73 sig_type=std_logic lab=sd}
-C {lab_pin.sym} -20 1600 0 0 {name=l74 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 1600 0 0 {name=l74 sig_type=std_logic lab=nsinkf}
 C {lab_pin.sym} 20 1630 0 1 {name=l75 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 20 1600 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 260 1600 0 0 {name=R9 w=6u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 1600 0 0 {name=R9 w=2u l=127u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1570 0 0 {name=l77 sig_type=std_logic lab=ss}
 C {lab_pin.sym} 260 1630 0 0 {name=l78 sig_type=std_logic lab=vssa}
+T {output sink on its own filtered bias, long and narrow so that its gate capacitance does not bypass R9 in band} 520 1530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1600 0 0 {name=M16 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1630 0 1 {name=l93 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 500 1600 0 0 {name=l94 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 540 1570 0 1 {name=l95 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 1600 0 1 {name=l96 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1600 0 0 {name=M17 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=l97 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 760 1600 0 0 {name=l98 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 800 1630 0 1 {name=l99 sig_type=std_logic lab=sb4}
+C {lab_pin.sym} 800 1600 0 1 {name=l100 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/rppd.sym} 1040 1600 0 0 {name=R10 w=2u l=381u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1570 0 0 {name=l101 sig_type=std_logic lab=sb4}
+C {lab_pin.sym} 1040 1630 0 0 {name=l102 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/rppd.sym} 1300 1600 0 0 {name=R11 w=0.5u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1570 0 0 {name=l103 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 1300 1630 0 0 {name=l104 sig_type=std_logic lab=nsinkf}
+C {sg13g2_pr/cap_cmim.sym} 1560 1600 0 0 {name=CG model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1570 0 0 {name=l105 sig_type=std_logic lab=nsinkf}
+C {lab_pin.sym} 1560 1630 0 0 {name=l106 sig_type=std_logic lab=vssa}
+T {CF puts the mirror input pole near 30 MHz, which band-limits the follower, sink and rsil noise} 520 1130 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1200 0 0 {name=CF model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1170 0 0 {name=l107 sig_type=std_logic lab=drain}
+C {lab_pin.sym} 1560 1230 0 0 {name=l108 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l79 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 0 1830 0 0 {name=l80 sig_type=std_logic lab=vssa}
