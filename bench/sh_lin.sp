@@ -1,5 +1,6 @@
 GYRON sample-and-hold linearity, held samples of a 1 MHz sine
 .include ../design/bitcell.spice
+.include ../design/sh.spice
 
 .param period=50n
 
@@ -45,8 +46,9 @@ xload_n residue residue 0 0 sg13_hv_nmos w=5u l=5u ng=1 m=1
 xload_p residue residue vdda vdda sg13_hv_pmos w=20u l=5u ng=1 m=1
 xwire_residue residue 0 cparasitic C=50f
 
-* ten periods of start-up, then 40 samples over two sine periods
-.tran 0.1n 2.52u
+* four periods of start-up, then 40 samples over two sine periods. The held
+* output is flat where it is read, so a 0.5 ns step limit is enough there.
+.tran 0.5n 2.22u 0.15u
 .control
 save i(vmeter) v(phi1)
 run

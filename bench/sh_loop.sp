@@ -1,5 +1,6 @@
 GYRON sample-and-hold i-v converter loop gain, Tian's double injection
 .include ../design/bitcell.spice
+.include ../design/sh.spice
 
 vdda vdda 0 {vdd}
 vhalf half 0 {vdd/2}
@@ -44,8 +45,8 @@ xwire_residue residue 0 cparasitic C=50f
 
 * probes across the rsil stub rw at the loop amplifier gate, so at dc they
 * only short it; x returns the loop, xg drives the amplifier
-vprobe xsh.x xsh.xg dc 0 ac 1
-iprobe 0 xsh.xg dc 0 ac 0
+vprobe xsh.xcore.x xsh.xcore.xg dc 0 ac 1
+iprobe 0 xsh.xcore.xg dc 0 ac 0
 
 .control
 op
@@ -57,7 +58,7 @@ alter @isignal[dc] = -20u
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 1k 10g
-let tv = -v(xsh.x)/v(xsh.xg)
+let tv = -v(xsh.xcore.x)/v(xsh.xcore.xg)
 set first = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -73,7 +74,7 @@ alter @isignal[dc] = 0
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 1k 10g
-let tv = -v(xsh.x)/v(xsh.xg)
+let tv = -v(xsh.xcore.x)/v(xsh.xcore.xg)
 set first = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -89,7 +90,7 @@ alter @isignal[dc] = 20u
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 1k 10g
-let tv = -v(xsh.x)/v(xsh.xg)
+let tv = -v(xsh.xcore.x)/v(xsh.xcore.xg)
 set first = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -107,7 +108,7 @@ alter @isignal[dc] = 0
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 20 1k 10g
-let tv = -v(xsh.x)/v(xsh.xg)
+let tv = -v(xsh.xcore.x)/v(xsh.xcore.xg)
 set first = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1

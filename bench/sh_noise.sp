@@ -1,4 +1,5 @@
 GYRON sample-and-hold noise, a two-part estimate from .noise
+.include ../design/sh.spice
 
 vdda vdda 0 {vdd}
 vhalf half 0 {vdd/2}
@@ -52,9 +53,9 @@ set supply = "$&supply_now"
 * tracking: current gain, output pair transconductance, hold-node noise
 ac dec 20 1k 10g
 let gain = mag(i(vmeter))
-let hold_diff = mag(v(xsh.h1) - v(xsh.h2))
+let hold_diff = mag(v(xsh.xcore.h1) - v(xsh.xcore.h2))
 wrdata sh_noise_track_ac.txt gain hold_diff
-noise v(xsh.h1,xsh.h2) isignal dec 20 1k 10g 1
+noise v(xsh.xcore.h1,xsh.xcore.h2) isignal dec 20 1k 10g 1
 setplot noise1
 wrdata sh_noise_frozen.txt onoise_spectrum
 setplot noise2

@@ -1,4 +1,5 @@
 GYRON input transconductor loop gain, Tian's double injection
+.include ../design/sh.spice
 
 vdda vdda 0 {vdd}
 

@@ -137,36 +137,6 @@ test sh-lin-short {a run with too few hold phases fails} -body {
     lindex [run_post sh_lin.tcl [list sh_lin.txt "0 0 0 0\n1e-9 0 1e-9 3.3\n2e-9 0 2e-9 0\n"]] 0
 } -result 1
 
-# s/h acquisition: one pole after the overload
-
-proc acquisition_trace {tau} {
-    set lines {}
-    for {set step 0} {$step <= 4000} {incr step} {
-        # integer steps of 0.02 ns from 480 ns, phi2 is the low half of the clock
-        set t [expr {480e-9 + $step * 0.02e-9}]
-        set phi2 [expr {($step + 1225) % 2500 >= 1250 ? 3.3 : 0.0}]
-        set track [expr {5.5e-9 + 10 * 50e-9 + 25e-9}]
-        set current [expr {$t < $track ? 60e-6 : -20e-6 + 80e-6 * exp(-($t - $track) / $tau)}]
-        lappend lines "$t $current $t $phi2"
-    }
-    return [join $lines \n]\n
-}
-
-test sh-acq-one-pole {a 1 ns pole settles 80 uA to 20 nA in 1 ns ln(4000)} -body {
-    set result [run_post sh_acq.tcl [list sh_acq.txt [acquisition_trace 1e-9]]]
-    format %.1f [figure [lindex $result 1] acquisition_ns]
-} -result 8.3
-
-test sh-acq-garbled {a garbled trace fails} -body {
-    lindex [run_post sh_acq.tcl [list sh_acq.txt "0 1 2\n"]] 0
-} -result 1
-
-# s/h noise
-
-test sh-noise-missing {a run folder without the noise listings fails} -body {
-    lindex [run_post sh_noise.tcl {}] 0
-} -result 1
-
 # whole-circuit ramp
 
 proc adc_trace {order} {

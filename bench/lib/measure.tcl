@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd
+    namespace export read_table sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -348,6 +348,177 @@ proc measure::integrate_psd {freqs psd f1 f2} {
         set total [expr {$total + $part}]
     }
     return [expr {sqrt($total)}]
+}
+
+# complete phases where phase is above threshold, as a list of {start stop}
+proc measure::track_phases {times phase threshold} {
+    set rises [crossings $times $phase $threshold rise]
+    set falls [crossings $times $phase $threshold fall]
+    set found {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend found [list $rise $fall]
+                break
+            }
+        }
+    }
+    return $found
+}
+
+proc measure::Mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach t $times y $values {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $y}]
+            incr count
+        }
+    }
+    if {!$count} {
+        error "measure: no samples from $from to $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Settling in the first track phase after the longest one. The final value is
+# the mean of the longest phase just before its end, which must be at least
+# 100 ns long and flat there, so a tail that creeps through the judged phase
+# never sets its own target.
+proc measure::acquisition {times values phase threshold tol} {
+    Check acquisition $times $values $phase
+    set phases [track_phases $times $phase $threshold]
+    if {![llength $phases]} {
+        error "measure: no complete track phase"
+    }
+    set long_start ""
+    foreach candidate $phases {
+        lassign $candidate rise fall
+        if {$long_start eq "" || $fall - $rise > $long_stop - $long_start} {
+            lassign $candidate long_start long_stop
+        }
+    }
+    if {$long_stop - $long_start < 100e-9} {
+        error "measure: the longest track phase lasts [format %.1f [expr {($long_stop - $long_start) * 1e9}]] ns, under 100 ns"
+    }
+    set final [Mean $times $values [expr {$long_stop - 3e-9}] [expr {$long_stop - 1e-9}]]
+    set earlier [Mean $times $values [expr {$long_stop - 23e-9}] [expr {$long_stop - 21e-9}]]
+    if {abs($final - $earlier) > $tol / 4} {
+        error "measure: the output still moves by [format %.3g [expr {$final - $earlier}]] over the last 20 ns of the long track phase"
+    }
+    set judged ""
+    foreach candidate $phases {
+        if {[lindex $candidate 0] > $long_stop} {
+            set judged $candidate
+            break
+        }
+    }
+    if {$judged eq ""} {
+        error "measure: no complete track phase after the long one"
+    }
+    lassign $judged start stop
+    set window_times {}
+    set window_values {}
+    foreach t $times y $values {
+        if {$t >= $start && $t <= $stop} {
+            lappend window_times $t
+            lappend window_values $y
+        }
+    }
+    set settle [settling_time $window_times $window_values $final $tol $start]
+    set settled [expr {abs([lindex $window_values end] - $final) <= $tol}]
+    return [dict create final $final start $start stop $stop settle $settle settled $settled \
+        long_start $long_start long_stop $long_stop]
+}
+
+# output noise of each device from the per-source entries of an integrated
+# listing (print all of the second noise plot), summed in power. The entry of
+# the device itself is skipped, because for OSDI devices it carries an
+# input-referred figure of one of its sources instead of the device's noise.
+proc measure::noise_sources {path} {
+    if {![file readable $path]} {
+        error "measure: no noise listing $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set total ""
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {![string match onoise_total* $line]} continue
+        if {![regexp {^(onoise_total\S*(?: [^=]*\S)?)\s*=\s*(\S+)$} $line -> key value]} {
+            error "measure: $path line $number is not 'name = value'"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value] || $value < 0} {
+            error "measure: $path line $number: '$value' is not a noise figure"
+        }
+        if {$key eq "onoise_total"} {
+            if {$total ne ""} {
+                error "measure: $path lists onoise_total twice"
+            }
+            set total $value
+        } else {
+            lappend entries $key $value
+        }
+    }
+    if {$total eq ""} {
+        error "measure: $path has no onoise_total"
+    }
+    if {![llength $entries]} {
+        error "measure: $path has no entry of any device"
+    }
+
+    # a device entry is one that other keys extend by _source
+    set keys [lsort -unique [dict keys $entries]]
+    set devices {}
+    foreach key $keys {
+        if {[lsearch -glob $keys "${key}_*"] >= 0} {
+            lappend devices $key
+        }
+    }
+    set devices [lsort -decreasing -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $devices]
+
+    set power [dict create]
+    foreach {key value} $entries {
+        if {$key in $devices} continue
+        set owner ""
+        foreach device $devices {
+            if {[string match "${device}_*" $key]} {
+                set owner $device
+                break
+            }
+        }
+        if {$owner eq ""} {
+            error "measure: $path entry $key belongs to no device"
+        }
+        set name [Device $owner]
+        if {![dict exists $power $name]} {
+            dict set power $name 0.0
+        }
+        dict set power $name [expr {[dict get $power $name] + $value * $value}]
+    }
+    set sum 0.0
+    set rows {}
+    foreach {name p} $power {
+        set sum [expr {$sum + $p}]
+        lappend rows [list $name [expr {sqrt($p)}]]
+    }
+    set rows [lsort -real -decreasing -index 1 $rows]
+    return [dict create total $total sum [expr {sqrt($sum)}] devices $rows]
+}
+
+# xsh.xm1 from onoise_total_n.xsh.xm1.nsg13_hv_pmos, rsource from onoise_total_rsource
+proc measure::Device {key} {
+    if {[regexp {^onoise_total_n\.(.+)\.[^.]+$} $key -> path]} {
+        return $path
+    }
+    if {[regexp {^onoise_total_r?\.(.+)$} $key -> path]} {
+        return $path
+    }
+    return [string range $key [string length onoise_total_] end]
 }
 
 package provide measure 1.0

@@ -12,25 +12,19 @@ proc table {name columns} {
     return $rows
 }
 
-# integrated contributions of each device, from a noise2 listing
-proc parts {name} {
-    set path [file join $::env(SIGNOFF_DIR) $name]
-    if {![file readable $path]} {
-        fail "no listing $path"
+# per-source sums of one integrated listing, trusted only within 5 % of its total
+proc listing {phase name} {
+    if {[catch {set parts [measure::noise_sources [file join $::env(SIGNOFF_DIR) $name]]} message]} {
+        fail $message
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^onoise_total_n\.xsh\.(\w+)\.n(sg13_hv_[np]mos|r1)\s+=\s+(\S+)$} [string trim $line] -> device kind value]} {
-            dict set found $device $value
-        }
+    set total [dict get $parts total]
+    set sum [dict get $parts sum]
+    puts [format "%s listing: sources add to %.4g V rms against onoise_total %.4g V rms (%+.2f %%)" \
+        $phase $sum $total [expr {($sum / $total - 1) * 100}]]
+    if {abs($sum / $total - 1) > 0.05} {
+        fail "the $phase listing's sources miss its total by more than 5 %, so no device can be ranked from it"
     }
-    if {![dict size $found]} {
-        fail "$name lists no device of the sample-and-hold"
-    }
-    return $found
+    return [dict get $parts devices]
 }
 
 # tracking response
@@ -77,29 +71,34 @@ set output [measure::integrate_psd [measure::column $noise_rows 0] $psd 1e3 $fn]
 
 set total [expr {hypot($frozen, $output) / $gain_low}]
 
-# switches that are on, and the poly resistors, must give positive noise
-set track_parts [parts sh_noise_track_parts.txt]
-set hold_parts [parts sh_noise_hold_parts.txt]
-foreach {phase listing devices} [list track $track_parts {xmtn1 xmtp1 xmtn2 xmtp2 xmsin xmsip xrb1 xrw} hold $hold_parts {xmsdn xmsdp xrp1 xrf1}] {
-    foreach device $devices {
-        if {![dict exists $listing $device]} {
-            fail "$device is missing from the $phase noise listing"
+# switches that are on and the poly resistors must give positive noise,
+# read from their sources because the device entries of OSDI models are wrong
+set track_devices [listing track sh_noise_track_parts.txt]
+set hold_devices [listing hold sh_noise_hold_parts.txt]
+set checks [list \
+    track $track_devices {xsh.xcore.xmtn1 xsh.xcore.xmtp1 xsh.xcore.xmtn2 xsh.xcore.xmtp2 xsh.xcore.xmsin xsh.xcore.xmsip xsh.xcore.xrb1 xsh.xcore.xrw xsh.xbias.xrd1} \
+    hold $hold_devices {xsh.xcore.xmsdn xsh.xcore.xmsdp xsh.xcore.xrp1 xsh.xcore.xrf1}]
+foreach {phase devices names} $checks {
+    foreach name $names {
+        set found [lsearch -exact -index 0 $devices $name]
+        if {$found < 0} {
+            fail "$name is missing from the $phase noise listing"
         }
-        set value [dict get $listing $device]
-        if {![string is double -strict $value] || !($value > 0)} {
-            fail "$device gives noise '$value' in $phase, not a positive figure"
+        set value [lindex $devices $found 1]
+        if {!($value > 0)} {
+            fail "$name gives no noise in $phase"
         }
-        puts [format "check: %s in %s, %.3g V rms at the output" $device $phase $value]
+        puts [format "check: %s in %s, %.3g V rms at the output" $name $phase $value]
     }
 }
-foreach {phase listing} [list track $track_parts hold $hold_parts] {
-    set ranked [lsort -real -decreasing -stride 2 -index 1 $listing]
-    puts "largest in $phase: [join [lmap {device value} [lrange $ranked 0 11] {format {%s %.3g} $device $value}] {, }]"
+foreach {phase devices} [list track $track_devices hold $hold_devices] {
+    puts "largest in $phase: [join [lmap row [lrange $devices 0 11] {format {%s %.3g} {*}$row}] {, }]"
 }
 
 puts "estimate from .noise of a clocked circuit, not a measured noise"
-puts [format "current gain %.4f, output pair %.1f uS, track bandwidth %.1f MHz, noise band %.1f MHz" \
-    $gain_low [expr {$gm_out * 1e6}] [expr {$f3db / 1e6}] [expr {$fn / 1e6}]]
+puts [format "current gain %.4f, output pair %.1f uS" $gain_low [expr {$gm_out * 1e6}]]
 puts [format "frozen part %.2f nA, output part %.2f nA, referred to the input" \
     [expr {$frozen / $gain_low * 1e9}] [expr {$output / $gain_low * 1e9}]]
 puts [format "input_na = %.3f" [expr {$total * 1e9}]]
+puts [format "f_3db_mhz = %.2f" [expr {$f3db / 1e6}]]
+puts [format "f_n_mhz = %.2f" [expr {$fn / 1e6}]]

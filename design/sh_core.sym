@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 230 80 230 {}
+L 4 -80 -10 -80 230 {}
+L 4 80 -10 80 230 {}
+L 7 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
+T {vdda} -75 4 0 0 0.2 0.2 {}
+L 7 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
+T {vssa} -75 24 0 0 0.2 0.2 {}
+L 7 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=iin dir=in}
+T {iin} -75 44 0 0 0.2 0.2 {}
+L 7 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=track dir=in}
+T {track} -75 64 0 0 0.2 0.2 {}
+L 7 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=trackb dir=in}
+T {trackb} -75 84 0 0 0.2 0.2 {}
+L 7 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=ibias dir=in}
+T {ibias} -75 104 0 0 0.2 0.2 {}
+L 7 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=iout dir=out}
+T {iout} 75 4 0 1 0.2 0.2 {}
+L 7 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=pbc dir=in}
+T {pbc} 75 24 0 1 0.2 0.2 {}
+L 7 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=pcas dir=in}
+T {pcas} 75 44 0 1 0.2 0.2 {}
+L 7 80 70 100 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=nmc dir=in}
+T {nmc} 75 64 0 1 0.2 0.2 {}
+L 7 80 90 100 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=nb dir=in}
+T {nb} 75 84 0 1 0.2 0.2 {}
+L 7 80 110 100 110 {}
+B 5 97.5 107.5 102.5 112.5 {name=vref dir=in}
+T {vref} 75 104 0 1 0.2 0.2 {}
+L 7 80 130 100 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=nf dir=in}
+T {nf} 75 124 0 1 0.2 0.2 {}
+L 7 80 150 100 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=nfc dir=in}
+T {nfc} 75 144 0 1 0.2 0.2 {}
+L 7 80 170 100 170 {}
+B 5 97.5 167.5 102.5 172.5 {name=pmc dir=in}
+T {pmc} 75 164 0 1 0.2 0.2 {}
+L 7 80 190 100 190 {}
+B 5 97.5 187.5 102.5 192.5 {name=cx dir=inout}
+T {cx} 75 184 0 1 0.2 0.2 {}
+L 7 80 210 100 210 {}
+B 5 97.5 207.5 102.5 212.5 {name=ts1 dir=inout}
+T {ts1} 75 204 0 1 0.2 0.2 {}
+T {@symname} -40 110.0 0 0 0.3 0.3 {}
+T {@name} 60 -30 0 0 0.2 0.2 {}
