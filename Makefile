@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layouts plots sim test check clean
+.PHONY: all netlists logic layouts plots sim trim-sweep test check clean
 
 all: netlists logic layouts
 
@@ -25,7 +25,7 @@ build/netlist/%.spice: design/%.sch
 
 logic: build/logic/correct_2.spice
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) build/extracted/sh_core_merged.spice
 
 # magic writes no EXTBlock over rppd, which the kit's extraction needs to see the resistor
 build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/extblock.py
@@ -35,10 +35,27 @@ build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl layout/extblock.py
 	@test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-plots: doc/dac_layout.png
+# magic extracts every finger as a device of its own, which doubled the time of the s/h benches
+build/extracted/sh_core_merged.spice: build/layout/sh_core.gds build/netlist/sh_core.spice layout/lib/merge_fingers.tcl
+	signoff extract signoff/sh_core.toml sh_core -D merged= --out build/signoff/sh_core.extract
+	tclsh layout/lib/merge_fingers.tcl build/extracted/sh_core.spice $@
+
+SCHEMATIC_PICTURES := doc/dac.png doc/mirror2x.png doc/sh_core.png doc/sh_bias.png doc/vi_out.png
+
+plots: doc/dac_layout.png doc/sh_core_layout.png $(SCHEMATIC_PICTURES)
+
+doc/%.png: design/%.sch design/picture.tcl
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+		--command 'xschem zoom_full; xschem print svg $(CURDIR)/build/pictures/$*.svg; exit' $< >/dev/null
+	tclsh design/picture.tcl build/pictures/$*.svg build/pictures/$*_inline.svg
+	magick -density 150 build/pictures/$*_inline.svg -background white -flatten -resize 1400x -colors 64 $@
+
+# the s/h core is tall, so its picture is drawn upright
+doc/sh_core_layout.png: PLOT_SIZE := 560 1200
 
 doc/%_layout.png: build/layout/%.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+	$(PYTHON_EXE) layout/plot.py $< $@ $(PLOT_SIZE)
 
 build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
 	@mkdir -p $(@D)
@@ -50,6 +67,10 @@ build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl
 sim: all
 	signoff sim signoff/gyron.toml adc --corner tt
 	@cat build/signoff/gyron.sim.adc/spec/adc/tt/post.log
+
+trim-sweep: netlists
+	signoff sim signoff/gyron.toml trim --corner tt --at trim_span=1
+	@cat build/signoff/gyron.sim.trim/spec/trim/tt_trim_span_1.0/post.log
 
 test:
 	tclsh tests/all.tcl

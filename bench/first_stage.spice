@@ -1,5 +1,5 @@
-* first bit block clocked in its pipeline: s/h1 and bit cell 1 under test,
-* bias_gen and clkgen as in adc3, s/h2 and bit cell 2 as the load
+* first bit block clocked in its pipeline, bias_gen and clkgen as in adc3,
+* s/h2 and bit cell 2 as the load. The including bench drives x.
 .include ../design/bitcell.spice
 .include ../design/bitblock.spice
 .include ../design/trim_code.spice
@@ -42,20 +42,14 @@ xshift_hi1 vdda_block vddd_block 0 hi1 hi1_d level_down
 clo1 lo1_d 0 5f
 chi1 hi1_d 0 5f
 
+* every latch starts decided, because a metastable operating point opens
+* both switches of a dac unit, and the first decision then kicks the dac
+* reference, which needs over 400 ns to recover at ss_hot
+.ic v(xblock1.xcell.xcomp_lo.qb)=0 v(xblock1.xcell.xcomp_hi.q)=0
+.ic v(xblock2.xcell.xcomp_lo.qb)=0 v(xblock2.xcell.xcomp_hi.q)=0
+
 * residue into s/h2
 vmeter residue residue_sh2 0
 xblock2 vdda 0 residue_sh2 residue2 phi1 phi1b stb2 lo2 hi2 ib_sh2 ib_mirror2 ib_dac2 trim0 trim1 trim2 trim3 trim4 bitblock
 * s/h3 input: 500 ohm to vdda/2
 xload residue2 half 0 rppd w=1e-6 l=2e-6 b=0 m=1
-
-* one level per sample from sample 3 on, alternating outer segments so
-* both dac units switch, each set at the start of s/h1 tracking
-iinput 0 x pwl(0 0
-+ {first+2*period+27n} 0 {first+2*period+28n} -18u
-+ {first+3*period+27n} -18u {first+3*period+28n} 17u
-+ {first+4*period+27n} 17u {first+4*period+28n} -14u
-+ {first+5*period+27n} -14u {first+5*period+28n} 13u
-+ {first+6*period+27n} 13u {first+6*period+28n} -9u
-+ {first+7*period+27n} -9u {first+7*period+28n} 9u
-+ {first+8*period+27n} 9u {first+8*period+28n} -3u
-+ {first+9*period+27n} -3u {first+9*period+28n} 3u)

@@ -1,5 +1,6 @@
 GYRON first-stage gain, committed trim and untrimmed
 .include first_stage.spice
+.include gain_levels.spice
 
 .tran 0.1n {first+10*period+30n}
 .control

@@ -173,12 +173,6 @@ N 1780 -460 2080 -460 {lab=drain}
 N 2080 -460 2080 -440 {lab=drain}
 C {lab_pin.sym} 1820 -240 0 1 {name=l53 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 2120 -240 0 1 {name=l54 sig_type=std_logic lab=iout}
-C {sg13g2_pr/cap_cmim.sym} 1960 -200 0 0 {name=CF model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
-N 1960 -230 1960 -240 {lab=drain}
-N 1820 -240 1960 -240 {lab=drain}
-C {lab_pin.sym} 1960 -170 0 0 {name=l55 sig_type=std_logic lab=vdda}
-T {CF puts the mirror input pole near 30 MHz,} 1700 -690 0 0 0.25 0.25 {}
-T {which band-limits the follower, sink and rsil noise} 1700 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 -150 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1700 -180 0 0 {name=l56 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1700 -120 0 0 {name=l57 sig_type=std_logic lab=vdda}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported faults that they could show. A second reading of the plan added cases S1 to S5. Each row gives the failing case, its severity, the change made and the test or run that covers it. Status is the state of the covering check in the current design, not of the plan.
+The architecture was reviewed before design work by reviewers who saw only the specification and the plan. They worked concrete cases by hand and reported faults that they could show. A second reading of the plan added cases S1 to S5, and a review of the first circuit in transistors, after it landed, added cases R12 to R23. Each row gives the failing case, its severity, the change made and the test or run that covers it. Status is the state of the covering check in the current design, not of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -107,5 +107,77 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - The DAC layout had no configuration of kind analog, so a swapped quarter or a spacing error in the common centroid would land.
      - serious
      - signoff/dac_core.toml of kind analog with DRC, LVS, extraction and a row on the extracted unit currents, pending until the DAC is drawn.
-     - signoff/pending (dac_layout)
-     - open, not built yet
+     - signoff/dac_core.toml (drc, lvs, row dac_unit_error, faults dac_quarter_swap and dac_quarter_length)
+     - closed: the dac is drawn, and dac_core signs off with DRC, LVS, the extracted unit row and the layout fault
+   * - R12
+     - The noise ranking in the design notes came from the device-level entries of ngspice's integrated listing, which for the PSP MOS and the r3_cmc resistors carry the input-referred value of one of their own sources. At ss_hot those entries added to 4.2 mV against a total of 0.83 mV.
+     - serious
+     - Contributors are ranked from per-source entries summed in power per device, and a ranking stands only where the sum comes within 5 % of the listed total. The positive-noise checks read per-source sums.
+     - tests/sh.test (a listing whose device entries disagree with their sources); sh_noise prints the sum against the total
+     - closed
+   * - R13
+     - The frozen noise of the S/H was the loop amplifier that holds node x, through about 1.8 pF at x, and the output part was flicker noise of the output pair and the PMOS output mirror. The estimate read 71 to 128 nA.
+     - fatal for model_sndr
+     - Small capacitance at x, compensation away from x, no unsuppressed bias devices on the held voltage, a hold-node band no wider than acquisition needs, the largest pair overdrive, and gate area that keeps flicker below thermal noise in the output devices. S/H budget 25 nA.
+     - row sh_noise at every corner, attempt 3 in the design notes
+     - open: attempt 3 reads 44.3 to 71.2 nA (sh_noise, schematic); the floor at these sizes is 18 to 31 nA
+   * - R14
+     - The noise band was chosen below what acquisition needs (f_n of 65 MHz at ss_hot settles one pole to 0.1 % in 27 ns).
+     - serious
+     - f_n follows from acquisition, the track response is shaped toward critical damping, and the budgets use f_n near 115 MHz.
+     - sh_noise prints f_3dB and f_n beside the figure; row sh_acquisition
+     - open: f_n is 57.5 to 124.6 MHz and the track response too slow for the window at the slow corners
+   * - R15
+     - The SNDR budget left out the gain error shared by every stage, used the stretch linearity and ignored the smaller full scale at the slow corners.
+     - serious
+     - Budget lines for all three, the total checked at the lowest full scale, and the spread of the DAC unit budgeted at -5 %.
+     - own rows dac_unit_current and full_scale_volts at every corner; model bench (not built yet)
+     - open: both rows report at every corner; the DAC unit falls by 14 % at ss_hot, and the model is not built yet
+   * - R16
+     - sh_acq took its settled value from the end of the track phase that it judged, so a tail that never settles within the phase read as settled.
+     - serious
+     - The final value comes from the same input held through a long track phase in the same run.
+     - tests/sh.test (a trace still creeping at the end of its phase reads as not settled); row sh_acquisition
+     - closed for the bench; the row misses (23.2 to 23.9 ns)
+   * - R17
+     - The overload of sh_acq ended when track began, while in the pipeline the stale residue stays until the DAC of the stage before has switched.
+     - serious
+     - The overload of three times full scale lasts into track for the bit cell's strobe-to-DAC time at that corner.
+     - row sh_acquisition at every corner
+     - closed for the bench; the row misses (23.2 to 23.9 ns)
+   * - R18
+     - The residue was wrong in the pipeline at the slow corners (gain_trimmed -14.67 % at ss_cold), and the trim law broke at codes -16 and +4 at tt.
+     - fatal for gain_trimmed
+     - mirror2x keeps its input conducting down to twice full scale and settles with the DAC within the window at every corner.
+     - row gain_trimmed at every corner; trim bench and make trim-sweep
+     - open: segment 0 is still compressed at the slow corners
+   * - R19
+     - The 2x mirror had no matching budget (4 um2 devices, roughly 1 % of gain sigma a stage).
+     - serious
+     - First-stage gain sigma budgeted at 0.6 %, comparator, threshold and S/H offsets at 4 uA for 3 sigma, gain sigma of later stages reported.
+     - own rows stage_gain_mismatch, threshold_upper_mismatch, threshold_lower_mismatch and mirror_mismatch
+     - open: mirror_mismatch reads 1.15 % of gain sigma
+   * - R20
+     - CI took 41 minutes before the drawn core and the model bench were in it.
+     - serious
+     - .ci/run within 30 minutes on 8 cores with the drawn core's checks, sweeps as make targets with recorded results.
+     - CI time in the README
+     - open: see the CPU time in the README
+   * - R21
+     - The leaf schematics were grids of devices with a label on every pin.
+     - serious for hand-over
+     - Devices placed by function with wires inside each function, labels between functions, a reason beside unusual sizes, and a PNG of each schematic in doc/.
+     - reading of doc/*.png
+     - closed for sh_core, sh_bias, mirror2x, dac and vi_out; the other cells follow when they are next changed
+   * - R22
+     - Whole-circuit cases that the project did not have: an overrange of twice full scale at ss_cold was not recovered in one sample, and a sine sample near a stage-1 threshold right after a 12 uA step read two codes low.
+     - serious
+     - Overrange of twice full scale recovered within one phase, and a late decision within 0.2 uA of a threshold still gives a settled residue, both shown by a first-stage bench at every corner.
+     - bench recovery, own rows overrange_recovery and threshold_settling at every corner
+     - open: the recovery bench does not yet run at every corner
+   * - R23
+     - The input regulation loop of mirror2x had no stability row.
+     - serious
+     - Locked row mirror_stability, loaded by the S/H output.
+     - bench mirror_loop at every corner
+     - closed (65.0 to 67.9 deg)

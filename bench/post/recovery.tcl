@@ -1,0 +1,10 @@
+source [file join [file dirname [info script]] .. lib stage.tcl]
+
+set path [file join $::env(SIGNOFF_DIR) recovery.txt]
+if {[catch {set result [stage::recovery $path $::env(SIGNOFF_VDD)]} message]} {
+    puts stderr "recovery: $message"
+    exit 1
+}
+puts [join [dict get $result lines] \n]
+puts [format "overrange_na = %.2f" [dict get $result overrange_na]]
+puts [format "threshold_na = %.2f" [dict get $result threshold_na]]
