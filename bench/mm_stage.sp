@@ -44,7 +44,7 @@ vmeter residue half 0
 * and then in a fine sweep around it
 .control
 save i(vmeter) v(vdda) v(xcell.xcomp_lo.dp) v(xcell.xcomp_hi.dp)
-dc isignal -9u 9u 100n
+dc isignal -15u 15u 100n
 wrdata mm_stage.txt i(vmeter) v(xcell.xcomp_lo.dp) v(xcell.xcomp_hi.dp)
 let half_supply = v(vdda)[0] / 2
 set half = "$&half_supply"

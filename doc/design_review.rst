@@ -24,25 +24,25 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - fatal
      - Square-law pairs without degeneration at about 0.3 V overdrive, PMOS where an NMOS tail would have under 0.25 V.
      - S/H benches at ss_cold; rows sh_linearity, gain_trimmed
-     - sh_linearity met at ss_cold (0.0551 %); gain_trimmed missed at ss_cold on residue settling, not on headroom
+     - closed: sh_linearity 0.0535 % and gain_trimmed +0.224 % at ss_cold (drawn sh_core, 2026-12-22)
    * - R3
      - Degeneration flattened the trim law to about +-0.3 % over 32 codes.
      - serious
      - Square-law pairs keep the square-root gain law, -3.25 % to +2.96 %.
      - trim bench at codes -16 and +15 at tt; row gain_trimmed
-     - open: codes +5, +6 and +15 follow the law, but -16 and +4 read -12 % and -17 % in the pipeline
+     - open: the break at -16 and +4 came from a metastable start of the bench, now removed; make trim-sweep was not run on the current circuit
    * - R4
      - A +-0.45 V hold-node swing turned one half of each transmission gate off and bent the feed-through with the signal (0.27 %).
      - serious
      - About +-0.1 V of hold-node swing, inside the window where both halves conduct.
      - row sh_linearity at ss_cold
-     - closed (0.0551 % at ss_cold)
+     - closed (0.0535 % at ss_cold, drawn sh_core)
    * - R5
      - The S/H noise budget did not close, and integrating to (pi/2) f_3dB counted only 64 % of the noise frozen on the hold capacitors.
      - fatal for the row
      - Two-part estimate (frozen part over its full band, output part to (pi/2) f_3dB). The analysis gives 20 to 27 nA, so sh_noise stays pending until three recorded attempts confirm it.
      - bench sh_noise at every corner; tests/measure.test (noise integration)
-     - open, attempt 1 recorded in the design notes
+     - open: attempt 3 recorded, 44.3 to 71.2 nA
    * - R6
      - Noise outside the S/H (bit-cell offsets of 100 and 180 uA, the vi) pulled the converter to about 49 dB.
      - serious
@@ -60,13 +60,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - A 16 ns window at the slow corners, acquisition budgeted at 15 ns after a three-times-full-scale overload.
      - bench sh_acq with the overload during hold; rows sh_acquisition, gain_trimmed
-     - open: 21.08 ns at ss_hot
+     - open: 23.2 to 23.9 ns at every corner on the corrected bench
    * - R9
      - The CPU caps did not add up to the 30-minute aim of CI.
      - serious
      - A 50-cycle whole-circuit run, the other benches under 12 minutes per corner, real times recorded.
      - CPU times in the README
-     - open: the whole circuit takes 14 to 16 minutes a corner, the other benches about 32 minutes at tt
+     - open: the whole circuit took about 47 minutes a corner in CI on 2026-12-22
    * - R10
      - bias_gen had eight outputs for nine bias ports.
      - minor
@@ -78,13 +78,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - minor
      - The square-root span is the 32-code reading of +-3.2 %.
      - trim bench at codes -16 and +15 at tt
-     - open: -12.37 % at -16 and +1.72 % at +15
+     - open: make trim-sweep was not run on the current circuit
    * - S1
      - A constant-gm bias follows 1/(mobility R^2), so the 20 uA DAC unit spans about 15 to 26 uA over temperature and the S/H tail nearly steers fully at -20 C. Block benches fed with an ideal 10 uA hid it.
      - serious
      - bias_gen is designed for a flat output current over temperature (resistor coefficient against mobility), and every block bench takes its bias from bias_gen.
      - block benches with bias_gen at every corner; own row dac_unit_current at every corner
-     - open: flat over temperature (10.15 to 10.08 uA at tt), but the DAC unit spans 17.2 to 24.1 uA over the resistor corners
+     - open: flat over temperature, but the DAC unit spans 17.2 to 24.1 uA over the resistor corners and 16.7 uA at ff with wcs passives
    * - S2
      - A gain bench reading S/H2's held samples includes S/H2's gain, so the trim nulls the wrong quantity (an error of +0.8 % ships while the row reads zero).
      - serious
@@ -101,8 +101,8 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - The noise budget left out the signal mirrors (the 2x mirror adds about 18 nA a stage, the vi output mirror about 21 nA), which takes the converter under 50 dB.
      - serious
      - Every device in the signal path is budgeted, from .noise of the S/H, the bit cell and the vi at ss_hot.
-     - model bench (not built yet); row model_sndr
-     - open
+     - model bench (not built yet); own rows vi_noise and bit_noise; row model_sndr
+     - open: vi_noise reads 20.5 to 30.8 nA and bit_noise 25.4 to 29.3 nA, against budgets of 8 and 10 nA
    * - S5
      - The DAC layout had no configuration of kind analog, so a swapped quarter or a spacing error in the common centroid would land.
      - serious
@@ -148,21 +148,21 @@ The architecture was reviewed before design work by reviewers who saw only the s
    * - R18
      - The residue was wrong in the pipeline at the slow corners (gain_trimmed -14.67 % at ss_cold), and the trim law broke at codes -16 and +4 at tt.
      - fatal for gain_trimmed
-     - mirror2x keeps its input conducting down to twice full scale and settles with the DAC within the window at every corner.
+     - Every latch of the first-stage decks starts decided, and the code was chosen again at tt. The mirror input still cuts off below about -27 uA.
      - row gain_trimmed at every corner; trim bench and make trim-sweep
-     - open: segment 0 is still compressed at the slow corners
+     - closed: the compression came from a metastable start of the first-stage decks, and gain_trimmed reads -0.076 to +0.224 % at every corner with code +9
    * - R19
      - The 2x mirror had no matching budget (4 um2 devices, roughly 1 % of gain sigma a stage).
      - serious
      - First-stage gain sigma budgeted at 0.6 %, comparator, threshold and S/H offsets at 4 uA for 3 sigma, gain sigma of later stages reported.
      - own rows stage_gain_mismatch, threshold_upper_mismatch, threshold_lower_mismatch and mirror_mismatch
-     - open: mirror_mismatch reads 1.15 % of gain sigma
+     - open: stage_gain_mismatch reads 2.34 % of sigma and the thresholds 6.73 and 6.52 uA for 3 sigma; mirror_mismatch reads 1.15 %
    * - R20
      - CI took 41 minutes before the drawn core and the model bench were in it.
      - serious
      - .ci/run within 30 minutes on 8 cores with the drawn core's checks, sweeps as make targets with recorded results.
      - CI time in the README
-     - open: see the CPU time in the README
+     - open: .ci/run took 81 minutes on 2026-12-22
    * - R21
      - The leaf schematics were grids of devices with a label on every pin.
      - serious for hand-over
@@ -174,10 +174,10 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - Overrange of twice full scale recovered within one phase, and a late decision within 0.2 uA of a threshold still gives a settled residue, both shown by a first-stage bench at every corner.
      - bench recovery, own rows overrange_recovery and threshold_settling at every corner
-     - open: the recovery bench does not yet run at every corner
+     - open: the recovery bench runs, but its levels do not yet straddle the thresholds, so it gives no figure
    * - R23
      - The input regulation loop of mirror2x had no stability row.
      - serious
      - Locked row mirror_stability, loaded by the S/H output.
      - bench mirror_loop at every corner
-     - closed (65.0 to 67.9 deg)
+     - closed (65.8 to 68.3 deg)

@@ -72,11 +72,22 @@ test sweep-never {a decision that never switches fails} -body {
         $near_upper [decision $near_upper 5.3e-6] 3.3
 } -returnCodes error -match glob -result {*switches 0 times*}
 
-test sweep-same-side {two thresholds on one side of zero fail} -body {
+test sweep-offset {an offset that moves both thresholds above zero reads on both} -body {
+    set near_one [input_range 1.2e-6 1.4e-6 2e-9]
+    set near_twelve [input_range 11.6e-6 11.8e-6 2e-9]
+    set result [sweep::first_stage [input_range -15e-6 15e-6 100e-9] [residue [input_range -15e-6 15e-6 100e-9] 1.0] \
+        $near_twelve [decision $near_twelve 11.701e-6] \
+        $near_one [decision $near_one 1.301e-6] 3.3]
+    list [format %.3f [dict get $result gain_pct]] \
+        [format %.3f [dict get $result lower_offset_ua]] \
+        [format %.3f [dict get $result upper_offset_ua]]
+} -result {0.000 6.301 6.701}
+
+test sweep-no-room {two thresholds with no room between them fail} -body {
     sweep::first_stage $coarse [residue $coarse 1.0] \
         $near_upper [decision $near_upper 5.25e-6] \
         $near_upper [decision $near_upper 5.3e-6] 3.3
-} -returnCodes error -match glob -result {*do not straddle zero*}
+} -returnCodes error -match glob -result {*only 0 points between the thresholds*}
 
 test sweep-order-input {an input that does not rise fails} -body {
     sweep::first_stage [lreverse $coarse] [residue $coarse 1.0] \
@@ -96,5 +107,17 @@ test sweep-short {a sweep that misses the middle span fails} -body {
         $near_lower [decision $near_lower -4.7e-6] \
         $near_upper [decision $near_upper 5.3e-6] 3.3
 } -returnCodes error -match glob -result {*only 0 points*}
+
+test sweep-threshold-inside {a threshold moved inside the span keeps the fit off its kink} -body {
+    set near [input_range 2.4e-6 2.6e-6 2e-9]
+    set kinked {}
+    foreach x $coarse y [residue $coarse 1.0] {
+        lappend kinked [expr {$x > 2.5e-6 ? $y - 0.3 * ($x - 2.5e-6) : $y}]
+    }
+    set result [sweep::first_stage $coarse $kinked \
+        $near_lower [decision $near_lower -4.701e-6] \
+        $near [decision $near 2.501e-6] 3.3]
+    list [format %.3f [dict get $result gain_pct]] [format %.3f [dict get $result upper_offset_ua]]
+} -result {0.000 -2.499}
 
 cleanupTests
