@@ -35,9 +35,10 @@ ccode1 code1 0 5f
 ccode2 code2 0 5f
 
 * codes only need decisions good to about 1 uA, so the looser tolerances
-* keep the run within its cpu budget
+* keep the run within its cpu budget. A step limit of 0.5 ns or more ends
+* in timestep too small at a clock edge.
 .option reltol=1e-3 trtol=20
-.tran 0.1n {first+(start+49)*period+45n} uic
+.tran 0.25n {first+(start+49)*period+45n} uic
 .control
 save v(code0) v(code1) v(code2)
 run

@@ -279,7 +279,11 @@ T {input regulation amplifier} 1060 -760 0 0 0.4 0.4 {}
 T {loop zero, 10 kOhm with 9 x 9 um} 1500 -30 0 0 0.25 0.25 {}
 T {probe stub for the loop gain} 1640 -60 0 0 0.25 0.25 {}
 T {common-gate input} 1840 -760 0 0 0.4 0.4 {}
-T {30 uA input offset, MPcg cuts off below about -27 uA at ss_cold} 1960 -280 0 0 0.25 0.25 {}
+T {60 uA offset, MPcg on at -40 uA at ss} 1960 -280 0 0 0.25 0.25 {}
+T {R = 77 um / units - 0.2 um of heads} 1960 -710 0 0 0.25 0.25 {}
+T {100 uA, twice the offset less one dac unit} 2560 -300 0 0 0.25 0.25 {}
+T {130 uA, twice the offset and 5 uA} 2980 -300 0 0 0.25 0.25 {}
+T {110 uA, twice the offset less 5 uA} 3460 -300 0 0 0.25 0.25 {}
 T {2x mirror} 2140 -760 0 0 0.4 0.4 {}
 T {4/1 um units keep node d fast} 2260 430 0 0 0.25 0.25 {}
 T {cmp_lo threshold} 2780 -760 0 0 0.4 0.4 {}
@@ -310,9 +314,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1320 300 0 0 {name=MNlb l=2u w=4u ng=1 m=1 model=
 C {sg13g2_pr/rppd.sym} 1480 0 0 0 {name=Rz w=0.5e-6 l=20e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1480 140 0 0 {name=Cc model=cap_cmim w=9e-06 l=9e-06 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 1620 -100 0 0 {name=Rg w=1e-6 l=2e-6 model=rsil body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1920 -560 0 0 {name=Rin w=0.5e-6 l=2.567e-05 model=rppd body=vdda spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -460 0 0 {name=MPin l=2u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -360 0 0 {name=MPCin l=0.5u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1920 -560 0 0 {name=Rin w=0.5e-6 l=1.264e-05 model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -460 0 0 {name=MPin l=2u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -360 0 0 {name=MPCin l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -100 0 0 {name=MPcg l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 200 0 0 {name=MNc1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -320,23 +324,23 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MNciouta l=0.5u w=8u ng=1 m=1 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MNiouta l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 200 0 0 {name=MNcioutb l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 300 0 0 {name=MNioutb l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2500 -560 0 0 {name=Riout w=0.5e-6 l=1.925e-05 model=rppd body=vdda spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -460 0 0 {name=MPiout l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -360 0 0 {name=MPCiout l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 -560 0 0 {name=Riout w=0.5e-6 l=7.49e-06 model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -460 0 0 {name=MPiout l=2u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -360 0 0 {name=MPCiout l=0.5u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 200 0 0 {name=MNccmp_loa l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2840 300 0 0 {name=MNcmp_loa l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 200 0 0 {name=MNccmp_lob l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 300 0 0 {name=MNcmp_lob l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2940 -560 0 0 {name=Rcmp_lo w=0.5e-6 l=1.1e-05 model=rppd body=vdda spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -460 0 0 {name=MPcmp_lo l=2u w=56u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -360 0 0 {name=MPCcmp_lo l=0.5u w=56u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2940 -560 0 0 {name=Rcmp_lo w=0.5e-6 l=5.705e-06 model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -460 0 0 {name=MPcmp_lo l=2u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -360 0 0 {name=MPCcmp_lo l=0.5u w=104u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3320 200 0 0 {name=MNccmp_hia l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3320 300 0 0 {name=MNcmp_hia l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3480 200 0 0 {name=MNccmp_hib l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3480 300 0 0 {name=MNcmp_hib l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3420 -560 0 0 {name=Rcmp_hi w=0.5e-6 l=1.54e-05 model=rppd body=vdda spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -460 0 0 {name=MPcmp_hi l=2u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -360 0 0 {name=MPCcmp_hi l=0.5u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3420 -560 0 0 {name=Rcmp_hi w=0.5e-6 l=6.785e-06 model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -460 0 0 {name=MPcmp_hi l=2u w=88u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -360 0 0 {name=MPCcmp_hi l=0.5u w=88u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 160 640 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 320 640 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}

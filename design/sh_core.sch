@@ -27,9 +27,9 @@ T {CXH stands in for the input node while the input is away, so the loop keeps i
 T {i-v converter pair and mirror} -140 -390 0 0 0.4 0.4 {}
 T {M5, M7, M1, M2 are equal square-law devices without degeneration, so Eq. (1) and (2) hold} -140 -351 0 0 0.25 0.25 {}
 T {MT1 and MT2 are 5 times the input diode, 2Is of 50 uA} -140 -325 0 0 0.25 0.25 {}
-T {CC is the only compensation at x, a Miller capacitor to g7} 336 221 0 0 0.25 0.25 {}
+T {CC from x to g7 is the only compensation, and its feedforward around the amplifier keeps the margin at ff_cold} 336 221 0 0 0.25 0.25 {}
 T {loop amplifier} 728 -390 0 0 0.4 0.4 {}
-T {MB21, MB22 in strong inversion keep the amplifier gain low, so x needs no added capacitance} 728 -351 0 0 0.25 0.25 {}
+T {MB21, MB22 at 32/0.5 give the loop a crossover near 90 MHz at ss_hot} 728 -351 0 0 0.25 0.25 {}
 T {the rsil stub RW at the amplifier gate is where the loop is opened for the Tian probes} 728 -325 0 0 0.25 0.25 {}
 T {followers to the pair gates and the hold switches} 1400 -390 0 0 0.4 0.4 {}
 T {the hold followers M11, M12 equal M9, M10, because unequal followers cost gain} 1400 -351 0 0 0.25 0.25 {}
@@ -147,14 +147,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 204 0 0 0 {name=M7 l=1u w=6.7u ng=2 m=1 model=sg1
 C {sg13g2_pr/sg13_hv_pmos.sym} 204 130 0 0 {name=MC7 l=0.5u w=22u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 204 260 0 0 {name=MM7C l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 204 390 0 0 {name=MM7 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 420 130 0 0 {name=CC model=cap_cmim w=7.00e-6 l=7.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 130 0 0 {name=CC model=cap_cmim w=10.00e-6 l=10.00e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 840 -260 0 0 {name=RB1 w=0.500e-6 l=17.9e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -130 0 0 {name=MB21C l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 1 {name=MB22 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 1 {name=MB22 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 130 0 0 {name=MBT l=2u w=264u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1064 -260 0 0 {name=RB2 w=0.500e-6 l=17.9e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1044 -130 0 0 {name=MB22C l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1044 0 0 0 {name=MB21 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1044 0 0 0 {name=MB21 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 1232 260 0 0 {name=RW w=1.000e-6 l=2.000e-6 model=rsil body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -130 0 1 {name=M9 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 1 {name=MS9 l=1u w=165u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -1,5 +1,5 @@
 * gain trim of every s/h, chosen at tt and kept for all corners
-.param trim_code=9
+.param trim_code=8
 
 .subckt trim_tie vdda vssa trim0 trim1 trim2 trim3 trim4
 .param word={trim_code < 0 ? trim_code + 32 : trim_code}

@@ -79,6 +79,15 @@ DAC layout
    The kit's DRC deck reported NW.e1 six times at the three ntap strips, which came within 0.5 um of the NWell edge where 0.62 um is needed inside ThickGateOx. The strips now end 0.7 um inside the well. Magic's DRC found M1.d on the unused bottom gate contact of each 4/0.45 switch, which is no longer drawn.
    With every bus across the whole 185 um cell, the extracted slo and shi carried 46 fF and xlo and xhi 113 fF, against 5 and 10 fF estimated in the schematic. Each bus now ends at its last tie, and the figures are 16.4 fF on slo, 15.9 fF on shi, 12.0 fF on iout, 13.6 fF on dump and 54 to 56 fF on xlo, xhi and xref (signoff extract, 2026-12-22).
 
+Input offset of 60 uA
+   The input offset source now carries 60 uA (six units of the 8/2 um reference), the iout source 100 uA, and the threshold sources 130 and 110 uA. bias_gen delivers 8.6 to 8.7 uA at the ss corners, so 30 uA became about 26 uA there and MPcg cut off below -28 uA at ss_cold (by-hand DC sweep of mirror2x, 2026-12-22). At 60 uA the same sweep is linear from -48 to +48 uA with a slope of -2.002.
+   Scaling the rppd lengths by the unit count alone moved the lower threshold from +4.01 to +3.28 uA at the S/H output (by-hand DC sweep, ss_cold), because the rppd heads (rzspec/w, about 70 Ohm each) matter more in the short resistors. Each length is now 77 um over the unit count less 0.2 um, and the thresholds read +4.20 and -4.45 uA against +4.37 uA of ideal at this bias. The recovery bench places them at -4.344 to -4.250 and 4.250 to 4.344 uA at the S/H1 input at ss_cold, and at -4.812 to -4.719 and 5.094 to 5.188 uA at tt.
+   mirror_loop reads 79.9 deg at tt, 81.4 deg at ss_cold, 83.5 deg at ss_hot and 75.3 deg at ff_cold (schematic, 2026-12-22). gain_trimmed reads -0.0651 % at tt, +0.171 % at ss_cold, -0.2877 % at ss_hot and -0.030 % at ff_cold with the committed code (gain, 2026-12-22), against -0.0757 % (trim bench), +0.2244 %, -0.1883 % and -0.1157 % before. ss_hot keeps 0.012 % of margin. At ss_hot MPcg has 0.21 V across it at +20 uA (d at 1.297 V, iin at 1.506 V, by-hand DC sweep before the resistor correction) and runs in triode, because the diode now carries 71.6 uA there. The slow residue error of the entry "Larger offset sources gave a slow residue error" did not return on the decks that start decided.
+   bit_noise rises from 27.6 to 34.0 nA at tt and from 29.3 to 34.9 nA at ss_hot (schematic, 2026-12-22), against the budget of 10 nA. At ss_hot MPiout leads with 17.5 % of the output noise power, then MPcg with 10.5 %, MN1 with 9.2 % and MNiouta, MNioutb with 7.7 % each (ranking from the run before the resistor correction, which read 34.88 nA). mirror_mm reads 0.722 % of gain sigma (tt, 30 samples, 2026-12-22) against 1.15 % with 30 uA, because the units now run at 60 uA and a larger overdrive.
+
+Large mirror units on the decided decks
+   Units of 16/4 um for MN1, MNiouta, MNioutb and the four threshold sinks, with the 60 uA offsets, read gain_trimmed at -0.085 % at ss_cold and -1.426 % at ss_hot with the committed code (by-hand copies of the gain deck, schematic mirror2x with the drawn sh_core and dac, 2026-12-22), against -4.14 % and -21.3 % on the decks that started metastable. ss_hot still misses 0.3 %, so the units stay at 4/1 um. mirror_mm was not run with these units.
+
 Sample-and-hold
 ---------------
 
@@ -132,11 +141,39 @@ Hold-phase margin without CX
 Acquisition after an overload into track
    sh_acq now takes its final value from a 200 ns track phase of the same input, and the overload of three times full scale lasts through hold and into track until the DAC of bit cell 1 has switched, which the same run measures (1.7 to 2.6 ns after the hold edge). No corner then settles within its phase: ss_hot reads 23.2 ns, the length of the phase (schematic, 2026-12-22). The first-cut S/H in a copy of the same bench reads 23.2 ns as well, so the miss comes from the corrected bench and not from attempt 3. At ss_hot the output swings to -28 uA and recovers with a time constant of about 3.2 ns (15.3 uA at 425.3 ns and 19.3 uA at 431.7 ns, against a final 19.93 uA), which matches the track bandwidth of 37 to 54 MHz at the slow corners. With a low-impedance load in place of bit cell 1 the excursion grew to -35 uA, so the slow part belongs to the S/H. Settling within 15 ns needs about twice the track bandwidth, which raises the noise again (the trade-off of the noise band).
 
+Acquisition, attempt 4
+   Before this change sh_acq read 23.214 ns at ss_hot and 23.536 ns at tt, the length of the judged track phase (drawn sh_core, 2026-12-22). The ss_hot waveform was read sample by sample in a by-hand copy of the bench that also saves the core nodes (extracted core, 2026-12-22). During the overload the loop amplifier is steered fully (b1 minus b2 reaches 0.69 V against 0.31 V at full scale), x rises 0.28 V above its hold value, and h1 minus h2 reaches +0.43 V against a final -0.26 V. The overload ends 3.6 ns into track, but the output keeps falling for another 4 ns to -26.4 uA, because x must first come back at the saturated pair current. From 420 ns on nothing slews, and the error decays with two time constants in series. The first is the loop. x moves by 6.2 mV for each microampere of input, so the loop amplifier gain from x to b1 minus b2 is only 2.5, and x and g5 minus g7 settle with a time constant of 3.3 to 3.5 ns, which matches the track crossover of 38 to 45 MHz in sh_loop at ss_hot. The second is the hold path outside the loop. At 426.4 ns the follower M11 drops 5.9 mV and the switch 1.8 mV while h1 moves at 3.9 mV/ns, which gives 1.4 kOhm and 0.44 kOhm in front of about 1 pF, a time constant of 2.0 ns. The bias lines are not involved. With the faster loop below, ideal sources on pcas alone, and on every S/H bias line, moved the error at 20 ns by less than 0.07 uA (by-hand deck).
+   The bit cell input adds a third part. The node between the S/H output and bit cell 1 (the regulated input of mirror2x) rises by 188 mV while the output swings back from -26 uA, relaxes with a time constant of 2 to 3.5 ns, and the charging current of its capacitance passes the ammeter of the bench. Holding that node at its operating voltage with an ideal source separates the two. With mirror2x at a 24 um input source, the output error at 20 ns was -1.853 uA with the ideal source and -1.501 uA with bit cell 1 at ss_hot, and -0.305 against +0.221 uA at ss_cold (by-hand decks, extracted core). With the 48 um input source now in mirror2x, the bit cell part at ss_hot fell to about +0.17 uA, and the S/H's own settling sets the figure again.
+   MB21 and MB22 went from 8/1 um to 32/0.5 um, which doubles the amplifier gain at the same current, and CC from 7 x 7 um to 10 x 10 um. The larger CC adds phase through its feedforward from x to g7 around the amplifier, so the worst margin over the corners rose from 63.8 deg to 67.98 deg although the crossover doubled. The layout rows were updated, DRC is clean and LVS matches (signoff run of signoff/sh_core.toml, drc and lvs, 2026-12-22).
+
+   ==============================================  ========  ========  ========  ========
+   Figure (extracted sh_core, 2026-12-22)          tt        ss_cold   ss_hot    ff_cold
+   ==============================================  ========  ========  ========  ========
+   sh_loop.phase_margin_deg                        75.57     75.83     82.25     67.98
+   sh_loop crossover in track, MHz                 126-137   131-144   86-98     175-184
+   sh_acq.acquisition_ns                           23.597    23.363    23.216    23.859
+   settled to 20 nA, ns after the track edge       19.69     20.41     no        14.49
+   error 0.5 ns before the hold edge, nA           10.7      2.5       158       18.8
+   sh_lin.deviation_pct                            0.0524    0.0568    0.0616    0.0538
+   ==============================================  ========  ========  ========  ========
+
+   The row reads the phase length at every corner although tt, ss_cold and ff_cold settle within about 20 ns. The last 0.15 to 0.3 ns before phi2 crosses half its swing belong to the hold edge. At tt phi2 first rises by 58 mV above vdda, the output moves by -39 nA, and then by +37 nA as phi2 falls, so every sample there is outside 20 nA. Before this change tt was 38 nA off even 0.5 ns before the hold edge (sh_acq, tt, 2026-12-22). At ss_hot the output is still 158 nA off, against 901 nA before, and the hold-path time constant of 2.0 ns is now the slow part. At ff_cold the output sits 18.8 nA below the final value of the long phase from 15 ns on.
+   sh_noise reads 65.61 nA at tt and 51.07 nA at ss_hot, against 57.01 and 45.14 nA before (schematic, 2026-12-22), because the track band that sets the noise band rose from 57.3 to 76.4 MHz at tt and from 39.0 to 51.8 MHz at ss_hot. sh_core_static reads 0.01884 % at tt, 0.02446 % at ss_cold, 0.01276 % at ss_hot and 0.04142 % at ff_cold (extracted sh_core, 2026-12-22).
+   Three other steps were tried in by-hand decks and not kept. Twice the current in M11, M12 and their sinks, at the same current density as M9 and M10, with the sampling switches at twice their width, halved the hold-path resistance and brought ss_hot to -8 nA at 20 ns and ss_cold to +33 nA. It left 58 deg at ff_cold on the coarse grid of the by-hand loop deck, which read 5 deg below sh_loop for the kept version, and with CC at 12 x 12 um ss_hot fell back to -444 nA at 20 ns. It costs about 0.3 mA and is the next step to try. Wider hold followers at the same current let the loop's overshoot through and read +0.22 to +0.35 uA at 20 ns at ss_hot (24 um mirror input source). An ideal clamp of b1 minus b2 at 0.45 V read -1.900 uA at 20 ns at ss_hot with the earlier sizes, worse than without it, because the pair then drives x back with less current.
+
+Hold edge inside the judged window
+   With the faster loop sh_acq still read the length of the phase at every corner. At tt the output sat 10.7 nA from its final value from 427.5 ns on, and moved by -39 nA and then +37 nA only from 431.16 ns, where phi2 began its hold edge with an overshoot of 58 mV above vdda (sh_acq, tt, extracted sh_core, 2026-12-22). The window of the measure ended where phi2 crossed half the supply, 0.2 to 0.3 ns after the kick began, so every corner read as not settled. The kick of the hold edge into the hold nodes is the hold step, which the static and linearity rows judge, and not acquisition. The judged window now ends at the last point before phi2 leaves a band of 0.1 % about its track level, which is the start of the edge. sh_acq then reads 19.70 ns at tt, 20.44 ns at ss_cold, 22.81 ns at ss_hot and 23.67 ns at ff_cold (extracted sh_core, mirror2x with 60 uA offsets, 2026-12-22). At ff_cold the output sits 18.6 nA from its final value through the last 2 ns and crosses 20 nA as the edge begins, and at ss_hot it is 158 nA off at the edge, so the row stays open at three corners. tests/sh.test holds a kicked edge that is left out and a creeping tail that still reads as not settled.
+
 Drawn S/H core
    The first LVS run counted one cap_cmim, one NMOS and one PMOS more in the schematic than in the layout, because the schematic had gained the hold stand-in MHN, MHP and CXH. They were added to the rows, and LVS matched 58 devices and 17 ports once the estimated wire loads left the schematic (2026-12-22).
    With one tap column at the start of each well group, KLayout's deck reported NW.e1 and LU.a, LU.b (active more than 20 um from a tie) on the 30-finger tails and the 12- and 15-finger sinks. Every well group now sits in a closed tap ring with 0.7 um of NWell around it, and DRC is clean.
    With every net strapped on metal3 at the cell's left edge, the extraction gave 204 fF on x, 178 fF on g7 and 154 fF on each hold node, with 64 fF between h1 and h2 (tt, 2026-12-22), against estimates of 20, 15 and 10 fF. Metal4 risers at the middle of each net's ties, buses only as long as their ties, and rows ordered so that the converter loop and the hold path stay within three rows gave 74 fF on x, 56 and 63 fF on g5 and g7, and 45 and 47 fF on h1 and h2, with under 3 fF between the halves. CC has its bottom plate on g7, so g7 reads 35 fF to vssa against 25 fF on g5.
    Magic extracts every finger as a device of its own (294 against 47 in the schematic). sh_lin at tt took 26.5 minutes on that netlist against 14.9 minutes on the schematic, and after a change to mirror2x it stopped at the operating point ("timestep too small" at xbias.pd1), while the schematic converged. layout/lib/merge_fingers.tcl joins parallel fingers back into one device with ng, and the sign-off runs on that netlist through the extracted key, which LVS and pex check against the schematic. sh_acq reads 23.596 ns on it against 23.603 ns on the schematic, and sh_lin 0.0466 % at tt (2026-12-22).
+
+Noise checks on the drawn core
+   On the extracted core sh_noise gave no figure (sh_noise, tt, extracted sh_core, 2026-12-22). Its post found each closed switch and each poly resistor by its schematic instance name (xsh.xcore.xmtn1 and so on), and the netlist that Magic extracts and merge_fingers joins numbers its devices instead (X216 for MTN1). The track listing of that run held no entry under any schematic name of sh_core, while its sources added to the listed total.
+   The post now reads the deck as it ran, with the cells it includes, and finds each device by its model and nets, such as the sg13_hv_nmos with gate track between h1 and s5. Either end of a channel or a resistor may come first, because the extraction swaps them. A device that no instance matches, one missing from the listing, or one whose sources add to zero still stops the post. The ranking names each device by its model and nodes, since the extracted names say nothing.
+   On the extracted core sh_noise reads 56.94 nA at tt, 51.34 nA at ss_cold, 45.06 nA at ss_hot and 72.54 nA at ff_cold, with a track band of 60.0, 60.2, 40.1 and 90.3 MHz (sh_noise, extracted sh_core with schematic sh_bias, 2026-12-22). The schematic reads 57.01 nA at tt (57.3 MHz) on the same bench. The same switches and resistors give positive noise on both netlists, and at tt the twelve largest devices of each listing are the same on both, in the same order but for the two halves of a matched pair trading places. At every corner the loop amplifier pair MB21 and MB22 and the converter mirror MM5 and MM7 lead in track, followed by RB1, M5, M7 and RB2. In hold M1 and M2 lead, then MP1, MP2, RF1, RF2, RP1 and RP2.
 
 First stage in the pipeline
 ---------------------------
@@ -149,6 +186,7 @@ Whole-circuit operating point
 
 CPU time of the whole-circuit run
    At reltol=1e-4 the 2.7 us run advanced about 100 ns in 72 s at tt, so the whole run would have taken about 33 minutes. Most of the time went into device evaluation at 23 accepted points per nanosecond around the clock edges. The adc bench judges codes only, and decisions need about 1 uA in 20 uA, so its deck sets reltol=1e-3 and trtol=20, which cut the iterations by 2.8 times.
+   The step limit of the deck's .tran (0.1 ns) then set most of the steps. The same deck took 20.5 minutes at tt with 0.1 ns and 13.4 minutes with 0.25 ns, with the same ramp and marker codes (adc, tt, drawn sh_core and dac, 2026-12-22), and 15.1 to 17.2 minutes at ss_cold, ss_hot and ff_cold with the same fault counts as the sign-off run of the same day (one late marker at ss_cold, none elsewhere). With 0.5 ns the run stopped at 1.14 us (timestep too small at clk), and with 1 ns at 62 ns (at rst_n), so the limit stays at 0.25 ns.
 
 Trim law broken in the pipeline
    The trim bench at tt (2026-12-21, committed code +5 at the time) read a first-stage gain error of -0.134 % at code +5, +0.054 % at +6, -17.23 % at +4, -12.37 % at -16 and +1.72 % at +15. Codes +5, +6 and +15 follow the square-root law (about 0.19 % a code), while +4 and -16 fall by 12 to 17 %, the same size as the misses of the gain bench at ss_cold and ss_hot. One mechanism is likely behind all of them: a residue that recovers slowly after a large step, for example when the S/H1 output overshoots below -30 uA and cuts off the mirror2x input, which then needs 37 to 43 ns. This is inferred, not proven, and is open. The committed code is +6, the best one found at tt.
@@ -163,8 +201,24 @@ Latency marker one code low at ss_cold
 S/H input node moves with the residue
    In the same gain deck, node x of S/H2 moved from 1.3765 V to 1.5976 V for residues of -18.8 to +16.5 uA, about 6.3 kOhm (ss_hot, schematic, 2026-12-22), against the 50 mV that the plan allows on a signal terminal. The loop amplifier of noise attempt 3 (8/1 um pair with RB1, RB2 as loads) has less gain than the earlier 100/0.5 um pair with helper sources. It did not cost gain in the first stage, and it is open.
 
+Recovery bench levels from a stale table
+   overrange_recovery and threshold_settling gave no figure, because the S/H1 input levels next to the thresholds came from a fixed table per corner, and at tt both levels next to the lower threshold read decision 1 (recovery, 2026-12-22). The same bench with the levels found in the run placed the thresholds at -4.625 to -4.531 uA and 5.000 to 5.094 uA at tt, and at -4.156 to -4.062 uA and 4.250 to 4.344 uA at ss_cold, against -4.45 and 5.3 uA, and -3.85 and 4.6 uA, in the table.
+   The bench now finds its levels from the circuit it runs. Six bisection runs of the same deck hold one trial level for each threshold over two samples and read the decision of the second, which leaves each threshold within 0.047 uA of the middle of its bracket. The sequence then sets its levels 0.1 uA either side of each middle. The post reads every trial again, fails unless each bracket is at most 0.1 uA wide and each level lies on its own side within 0.15 uA of the threshold, and fails on a latch output between 20 % and 80 % of the supply or on a missing sample. A test sample that decides differently from its repeat is judged against the repeat moved by the DAC step, which the two repeats either side of the same threshold give.
+   A 0 V ammeter in series between the input source and x left the first-stage deck without an operating point at tt (gmin and source stepping failed), so the ammeter sits between ground and the source. A 0 V ammeter between S/H1 and mirror2x did the same in a by-hand deck with the 30 uA offsets.
+   With the 30 uA offsets the bench read overrange_na = 153.86 nA at tt and 129.57 nA at ss_cold, and threshold_na the same, both set by the first sample after +40 uA at the input (recovery, schematic mirror2x with the drawn sh_core and dac, 2026-12-22).
+
+Overrange residue error comes from the DAC and S/H1
+   With the 60 uA offsets of the entry "Input offset of 60 uA" the bench reads overrange_na = 140.6 nA at tt, 159.4 nA at ss_cold, 177.1 nA at ss_hot and 93.5 nA at ff_cold, and threshold_na the same (recovery, schematic mirror2x with the drawn sh_core and dac, 2026-12-22). The first sample after +40 uA sets both figures at every corner, so the mirror cut-off was not the cause. The samples after the full-scale steps read 36.7 to 55.2 nA after +20 uA and 9.3 to 20.4 nA after -20 uA. A by-hand copy of the sequence at tt, with an ammeter between S/H1 and mirror2x, read the residue 124 nA above its repeat at 24 ns into phi1 and still falling by about 20 nA/ns. In that sample mirror2x nodes d and gate agreed with the repeat within 0.1 mV. The S/H1 output was 18 nA short of its value in the repeat (4.7044 against 4.7228 uA), which gives 37 nA at the residue, so S/H1 had not acquired the step from -38.4 uA within its track phase. The remaining 87 nA is put down to the DAC, from its node voltages and not from a measured current. Both units switch after the overrange, and their drains xlo and xhi rose by 42 mV and decayed with a time constant of about 7 ns (2.4736 V at 10 ns and 2.4490 V at 24 ns, against 2.4454 V in the repeat), while vbp moved by 1.6 mV (by-hand sequence deck, tt, schematic mirror2x with 60 uA offsets before the resistor correction, drawn sh_core and dac, 2026-12-22). Both rows stay open, and the next step is in the DAC, whose unit drains must settle faster after a switch of both units.
+
+Trim code after the faster S/H loop
+   With the loop amplifier of acquisition attempt 4 and the 60 uA offsets of mirror2x, the first-stage gain rose by about 0.2 %, and code +9 read +0.147 % at tt and +0.396 % at ss_cold, over the 0.3 % of gain_trimmed (gain, extracted sh_core, 2026-12-22). The S/H loop now has twice the gain, so less of the S/H's own gain error is left for the trim. Code +8 reads -0.038 % at tt, +0.203 % at ss_cold, +0.006 % at ss_hot and -0.031 % at ff_cold on the same bench, and is committed.
+   The trim bench then stopped at code +7, whose transient operating point failed (gmin and source stepping, then timestep too small at clk), while a plain op at code +7 converged to the same x as at +8 within 0.1 mV (by-hand decks from the trim run, tt, 2026-12-22). The transient operating point holds the latches at their .ic values, and .nodeset in their place failed at +8 as well. With optran (1 ns steps for 2 us, after gmin and source stepping have failed) the point at +7 converged with x 1.1 mV from the plain op, but the trim bench then read +0.347 % at +7 against -0.038 % at +8 and +0.147 % at +9 (trim, tt, 2026-12-22). The gain must fall with the code, so the point that optran left was not the circuit's operating point, and optran was not kept. trim_best stays open until the first-stage decks find their point at every code.
+
 Benches
 -------
 
 Trim codes lost between runs
    The first trim bench kept the neighbouring codes as vectors, which stay behind in the plot of the run that made them, so after the first reset the next alterparam read an empty value and the bench gave no figure (whole signoff run in the work tree, 2026-12-21). The codes are now kept as plain control variables.
+
+Narrow mirror unit stops the second gain run
+   With the planted fault mirror_unit_width (one output unit of mirror2x 5 % narrower) on the 60 uA mirror2x, a by-hand copy of the gain deck at tt converges for the committed code and reads gain_trimmed at -2.420 %, so the decided start lets the fault show. The second run at trim code 0 finds no operating point (gmin and source stepping fail, then "timestep too small"), which voids the run. The same circuit with code 0 from a fresh start fails the same way, while a reset alone does not. A .nodeset of held, d and gate in both blocks let the faulty circuit converge at code 0 from a fresh start, but in the whole gain deck the second run still failed for the faulty circuit and now failed for the fault-free one as well (its first run read -0.0651 %, as without the .nodeset), so the deck keeps no .nodeset. The fault is therefore still not caught by a figure.

@@ -27,15 +27,15 @@ set rows {
         {MC7 pmos 5.5 0.5 4 y7 pcas d7 d7}
     }
     {
-        {CC cap 7 7 x g7}
+        {CC cap 10 10 x g7}
         {RW rsil 1 2 x xg}
         {RB1 rppd 0.5 17.9 vdda b1}
         {M11 nmos 4 0.45 4 vdda b1 s5 sub}
         {MTN1 nmos 10 0.5 1 h1 track s5 sub}
         {M9 nmos 4 0.45 4 vdda b1 g5 sub}
         {MB21C nmos 10 0.5 2 b1 vdda c1 sub}
-        {MB22 nmos 8 1 1 c1 vref sb sub}
-        {MB21 nmos 8 1 1 c2 xg sb sub}
+        {MB22 nmos 8 0.5 4 c1 vref sb sub}
+        {MB21 nmos 8 0.5 4 c2 xg sb sub}
         {MB22C nmos 10 0.5 2 b2 vdda c2 sub}
         {MM5C nmos 8 1 1 x nmc m5 sub}
         {MM5 nmos 5 0.5 1 m5 y7 vssa sub}

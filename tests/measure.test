@@ -132,6 +132,16 @@ test crossings-bad-edge {an edge other than rise or fall fails} -body {
     measure::crossings {0 1} {0 1} 0.5 up
 } -returnCodes error -match glob -result {*rise or fall*}
 
+# window
+
+test window-ends {both ends of the window are kept, in order, with their values} -body {
+    measure::window {0 1 2 3 4} {a b c d e} 1 3
+} -result {{1 2 3} {b c d}}
+
+test window-empty {a window between the points is empty} -body {
+    measure::window {0 1 2} {5 6 7} 1.2 1.8
+} -result {{} {}}
+
 # settling time
 
 proc exponential {tau step start stop} {

@@ -69,6 +69,76 @@ test sh-noise-missing {a run folder without the noise listings fails} -body {
     lindex [run_post sh_noise.tcl {}] 0
 } -result 1
 
+# devices found by their nets in a small deck, as schematic and as renumbered
+
+proc case_file {name {map {}}} {
+    set handle [open [file join $::root tests cases $name] r]
+    set text [read $handle]
+    close $handle
+    return [string map $map $text]
+}
+
+# the deck and its cells with names mapped, and the listing's ranking
+proc lookup_case {{cells_map {}} {listing_map {}}} {
+    set folder [makeDirectory lookup[incr ::runs]]
+    foreach {name map} [list sh_noise_deck.sp {} sh_noise_cells.spice $cells_map] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle [case_file $name $map]
+        close $handle
+    }
+    set listing [makeFile [listing $listing_map] listing[incr ::runs].txt]
+    set flat [measure::flatten [measure::read_netlist [file join $folder sh_noise_deck.sp]]]
+    return [list $flat [dict get [measure::noise_sources $listing] devices]]
+}
+
+test lookup-schematic {a switch and a resistor are found by model and nets, either end first} -body {
+    lassign [lookup_case] flat ranked
+    concat \
+        [measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos trackb {iin h1}] \
+        [measure::device_noise $flat $ranked xsh.xcore rppd {} {vssa iout}]
+} -result {{xsh.xcore.xm1 0.0004} {xsh.xcore.xrf1 0.00013}}
+
+test lookup-renumbered {a renumbered switch with source and drain swapped is the same device} -body {
+    lassign [lookup_case {XM1 X7 {h1 trackb iin} {iin trackb h1} XRF1 X3} {xm1 x7 xrf1 x3}] flat ranked
+    concat \
+        [measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos trackb {h1 iin}] \
+        [measure::device_noise $flat $ranked xsh.xcore rppd {} {iout vssa}]
+} -result {{xsh.xcore.x7 0.0004} {xsh.xcore.x3 0.00013}}
+
+test lookup-nets {inner nets take the instance path, ports the nets outside} -body {
+    lassign [lookup_case] flat ranked
+    lsearch -inline -index 0 [dict get $flat devices] xsh.xcore.xm1
+} -result {xsh.xcore.xm1 sg13_hv_pmos {xsh.xcore.h1 trackb x vdda} {h1 trackb iin vdda}}
+
+test lookup-continued {an instance continued past a comment keeps all its nodes} -body {
+    lassign [lookup_case] flat ranked
+    measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos h1 {ss iout}
+} -result {{xsh.xcore.xm2 0.0003}}
+
+test lookup-missing {a switch that the netlist does not hold fails} -body {
+    lassign [lookup_case] flat ranked
+    measure::device_noise $flat $ranked xsh.xcore sg13_hv_nmos track {h1 iin}
+} -returnCodes error -match glob -result {*no sg13_hv_nmos in xsh.xcore with gate track between h1 and iin*}
+
+test lookup-wrong-gate {a switch on the other phase is not the one asked for} -body {
+    lassign [lookup_case] flat ranked
+    measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos track {h1 iin}
+} -returnCodes error -match glob -result {*no sg13_hv_pmos*}
+
+test lookup-not-listed {a device of the netlist that the listing lacks fails} -body {
+    lassign [lookup_case {} {xm1 xm9}] flat ranked
+    measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos trackb {h1 iin}
+} -returnCodes error -match glob -result {*xsh.xcore.xm1*missing from the noise listing*}
+
+test lookup-silent {a device whose sources give no noise fails} -body {
+    lassign [lookup_case {} {{xm2.nsg13_hv_pmos_idid = 3.0e-04} {xm2.nsg13_hv_pmos_idid = 0.0e+00}}] flat ranked
+    measure::device_noise $flat $ranked xsh.xcore sg13_hv_pmos h1 {iout ss}
+} -returnCodes error -match glob -result {*xsh.xcore.xm2*gives no noise*}
+
+test lookup-no-deck {a run folder without its deck fails} -body {
+    measure::read_netlist [file join [temporaryDirectory] none.sp]
+} -returnCodes error -match glob -result {*no netlist*}
+
 # acquisition against a long track phase
 
 # 0.02 ns steps from 0 to 300 ns: a track phase from 10 to 210 ns that holds
@@ -107,6 +177,43 @@ test acquisition-creeping {a tail still 80 nA off and creeping at the end of its
     set result [measure::acquisition [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3] 1.65 20e-9]
     list [format %.1f [expr {[dict get $result settle] * 1e9}]] [dict get $result settled]
 } -result {25.0 0}
+
+# the same trace with a clock kick in the 0.3 ns before the hold edge: phi2
+# overshoots by 60 mV and the output by 40 nA
+proc kicked_trace {trace} {
+    join [lmap line [split [string trim $trace] \n] {
+        lassign $line t current b phi2 d e f g h mark
+        if {$t >= 259.7e-9 && $t < 260e-9} {
+            set phi2 3.36
+            set current [expr {$current - 40e-9}]
+        }
+        list $t $current $b $phi2 $d $e $f $g $h $mark
+    }] \n
+}
+
+test acquisition-hold-edge {the kick of the hold edge is left out, and the window ends where the phase leaves its level} -body {
+    set trace [kicked_trace [acquisition_trace 1e-9]]
+    set rows [lmap line [split $trace \n] {regexp -all -inline {\S+} $line}]
+    set result [measure::acquisition [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3] 1.65 20e-9]
+    list [expr {abs([dict get $result settle] - 5e-9 - 1e-9 * log(4000)) < 0.05e-9}] [dict get $result settled] [format %.2f [expr {[dict get $result edge] * 1e9}]]
+} -result {1 1 259.68}
+
+test acquisition-hold-edge-creeping {a creeping tail still reads as not settled with a kicked hold edge} -body {
+    set trace [kicked_trace [acquisition_trace 1e-9 0.1e-6]]
+    set rows [lmap line [split $trace \n] {regexp -all -inline {\S+} $line}]
+    set result [measure::acquisition [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3] 1.65 20e-9]
+    dict get $result settled
+} -result 0
+
+test hold-edge-early {a phase that leaves its level long before the edge fails} -body {
+    set times {}
+    set phase {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        lappend times [expr {$step * 0.02e-9}]
+        lappend phase [expr {$step < 800 ? 3.3 : ($step < 950 ? 3.0 : 0.0)}]
+    }
+    measure::hold_edge $times $phase 19.0e-9
+} -returnCodes error -match glob -result {*leaves its level*}
 
 test acquisition-long-phase-moving {a long track phase whose output still moves fails} -body {
     set trace [acquisition_trace 1e-9 0.0 1e-6]

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition
+    namespace export read_table window hold_edge sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -366,19 +366,25 @@ proc measure::track_phases {times phase threshold} {
     return $found
 }
 
-proc measure::Mean {times values from to} {
-    set sum 0.0
-    set count 0
-    foreach t $times y $values {
-        if {$t >= $from && $t <= $to} {
-            set sum [expr {$sum + $y}]
-            incr count
+# the points of y whose x lies from from to to, both ends included
+proc measure::window {x y from to} {
+    set inside_x {}
+    set inside_y {}
+    foreach a $x b $y {
+        if {$a >= $from && $a <= $to} {
+            lappend inside_x $a
+            lappend inside_y $b
         }
     }
-    if {!$count} {
+    return [list $inside_x $inside_y]
+}
+
+proc measure::Mean {times values from to} {
+    set inside [lindex [window $times $values $from $to] 1]
+    if {![llength $inside]} {
         error "measure: no samples from $from to $to"
     }
-    return [expr {$sum / $count}]
+    return [expr {[tcl::mathop::+ 0.0 {*}$inside] / [llength $inside]}]
 }
 
 # Settling in the first track phase after the longest one. The final value is
@@ -417,18 +423,31 @@ proc measure::acquisition {times values phase threshold tol} {
         error "measure: no complete track phase after the long one"
     }
     lassign $judged start stop
-    set window_times {}
-    set window_values {}
-    foreach t $times y $values {
-        if {$t >= $start && $t <= $stop} {
-            lappend window_times $t
-            lappend window_values $y
-        }
-    }
+    set edge [hold_edge $times $phase $stop]
+    lassign [window $times $values $start $edge] window_times window_values
     set settle [settling_time $window_times $window_values $final $tol $start]
     set settled [expr {abs([lindex $window_values end] - $final) <= $tol}]
-    return [dict create final $final start $start stop $stop settle $settle settled $settled \
+    return [dict create final $final start $start stop $stop edge $edge settle $settle settled $settled \
         long_start $long_start long_stop $long_stop]
+}
+
+# Start of the hold edge that ends a track phase at stop: the last point
+# before the phase first leaves, within 2 ns of stop, a band of 0.1 % about
+# its level 2 to 5 ns earlier. The kick of the edge into the hold nodes is
+# the hold step, so the judged window ends there.
+proc measure::hold_edge {times phase stop} {
+    set level [Mean $times $phase [expr {$stop - 5e-9}] [expr {$stop - 2e-9}]]
+    set band [expr {0.001 * abs($level)}]
+    set edge ""
+    foreach t $times v $phase {
+        if {$t < $stop - 2e-9} continue
+        if {$t > $stop || abs($v - $level) > $band} break
+        set edge $t
+    }
+    if {$edge eq ""} {
+        error "measure: the phase leaves its level more than 2 ns before the hold edge at [format %.2f [expr {$stop * 1e9}]] ns"
+    }
+    return $edge
 }
 
 # output noise of each device from the per-source entries of an integrated
@@ -519,6 +538,219 @@ proc measure::Device {key} {
         return $path
     }
     return [string range $key [string length onoise_total_] end]
+}
+
+# A post script stops with its own name and the message, and the run gives
+# no figure.
+proc measure::fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+# a table that the deck wrote into the run folder
+proc measure::run_table {name columns} {
+    if {[catch {read_table [file join $::env(SIGNOFF_DIR) $name] $columns} rows]} {
+        fail $rows
+    }
+    return $rows
+}
+
+# subcircuits and top-level instances of a deck and the files it includes,
+# lower case as ngspice names them
+proc measure::read_netlist {path {netlist {}}} {
+    if {![file readable $path]} {
+        error "measure: no netlist $path"
+    }
+    if {![llength $netlist]} {
+        set netlist [dict create subcircuits {} top {}]
+    }
+    if {[dict exists $netlist read] && [file normalize $path] in [dict get $netlist read]} {
+        error "measure: $path is included twice"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # only the deck itself begins with a title line
+    set raw [split [string tolower $text] \n]
+    if {![dict exists $netlist read]} {
+        set raw [lrange $raw 1 end]
+    }
+    dict lappend netlist read [file normalize $path]
+
+    set lines {}
+    foreach line $raw {
+        regsub {\s[$;].*$} $line {} line
+        set line [string trim $line]
+        if {[string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set scope ""
+    set control 0
+    foreach line $lines {
+        # drop expressions in braces, whose spaces would split a parameter
+        regsub -all {\{[^\}]*\}} $line {0} line
+        set words [regexp -all -inline {[^\s=]+(?:\s*=\s*\S+)?} $line]
+        set first [lindex $words 0]
+        if {$control} {
+            set control [expr {$first ne ".endc"}]
+            continue
+        }
+        switch -glob -- $first {
+            "" { continue }
+            .control { set control 1 }
+            .end { break }
+            .include - .inc {
+                set name [string trim [lindex $words 1] {"'}]
+                if {[file pathtype $name] eq "relative"} {
+                    set netlist [read_netlist [file join [file dirname $path] $name] $netlist]
+                }
+            }
+            .subckt {
+                set scope [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string match *=* $word] || $word eq "params:"} break
+                    lappend ports $word
+                }
+                dict set netlist subcircuits $scope [dict create ports $ports instances {}]
+            }
+            .ends { set scope "" }
+            x* {
+                set nodes {}
+                foreach word [lrange $words 1 end] {
+                    if {[string match *=* $word] || $word eq "params:"} break
+                    lappend nodes $word
+                }
+                if {[llength $nodes] < 2} {
+                    error "measure: $path has an instance without a subcircuit: $line"
+                }
+                set instance [list $first [lrange $nodes 0 end-1] [lindex $nodes end]]
+                if {$scope eq ""} {
+                    dict lappend netlist top $instance
+                } else {
+                    set instances [dict get $netlist subcircuits $scope instances]
+                    lappend instances $instance
+                    dict set netlist subcircuits $scope instances $instances
+                }
+            }
+        }
+    }
+    return $netlist
+}
+
+# Every instance of a subcircuit that the netlist does not define, such as a
+# device of the kit, with its path and nets as ngspice names them in the
+# flat circuit (xsh.xcore.x216 on xsh.xcore.h1), and its nodes as its own
+# netlist names them (h1). Each subcircuit instance adds the map from its
+# ports to the nets outside.
+proc measure::flatten {netlist} {
+    set found {}
+    set ports [dict create]
+    set pending [list [list "" {} [dict get $netlist top]]]
+    while {[llength $pending]} {
+        set pending [lassign $pending item]
+        lassign $item prefix map instances
+        foreach instance $instances {
+            lassign $instance name nodes model
+            set path $prefix$name
+            set nets {}
+            foreach node $nodes {
+                if {[dict exists $map $node]} {
+                    lappend nets [dict get $map $node]
+                } elseif {$node in {0 gnd} || $prefix eq ""} {
+                    lappend nets $node
+                } else {
+                    lappend nets $prefix$node
+                }
+            }
+            if {![dict exists $netlist subcircuits $model]} {
+                lappend found [list $path $model $nets $nodes]
+                continue
+            }
+            if {[string length $path] > 1000} {
+                error "measure: the subcircuits of $path include themselves"
+            }
+            set inner [dict get $netlist subcircuits $model]
+            if {[llength [dict get $inner ports]] != [llength $nets]} {
+                error "measure: $path has [llength $nets] nodes, and $model has [llength [dict get $inner ports]] ports"
+            }
+            set inner_map [dict create]
+            foreach port [dict get $inner ports] net $nets {
+                dict set inner_map $port $net
+            }
+            dict set ports $path $inner_map
+            lappend pending [list $path. $inner_map [dict get $inner instances]]
+        }
+    }
+    return [dict create devices $found ports $ports]
+}
+
+# The devices of one kind inside scope, found by what they connect, because
+# an extracted netlist renumbers them. A MOS is given by its gate and the two
+# ends of its channel, a resistor by its two ends, and either end may come
+# first. Nets are named as inside scope (h1, track).
+proc measure::find_devices {flat scope model gate ends} {
+    set map [dict create]
+    if {[dict exists $flat ports $scope]} {
+        set map [dict get $flat ports $scope]
+    }
+    set wanted {}
+    foreach node [concat [list $gate] $ends] {
+        if {$node eq "" || $node in {0 gnd}} {
+            lappend wanted $node
+        } elseif {[dict exists $map $node]} {
+            lappend wanted [dict get $map $node]
+        } else {
+            lappend wanted $scope.$node
+        }
+    }
+    set ends [lsort [lrange $wanted 1 end]]
+    set gate [lindex $wanted 0]
+    set matches {}
+    foreach device [dict get $flat devices] {
+        lassign $device path kind nets
+        if {$kind ne $model || ![string match $scope.* $path]} continue
+        if {$gate eq ""} {
+            set channel [lrange $nets 0 1]
+        } else {
+            if {[lindex $nets 1] ne $gate} continue
+            set channel [lreplace [lrange $nets 0 2] 1 1]
+        }
+        if {[lsort $channel] eq $ends} {
+            lappend matches $path
+        }
+    }
+    return $matches
+}
+
+# Output noise of the devices that one description finds, from the ranked
+# devices of noise_sources. It fails where no device fits, where a device is
+# missing from the listing, or where one gives no noise.
+proc measure::device_noise {flat ranked scope model gate ends} {
+    set what "$model in $scope [expr {$gate eq "" ? "" : "with gate $gate "}]between [join $ends { and }]"
+    set paths [find_devices $flat $scope $model $gate $ends]
+    if {![llength $paths]} {
+        error "measure: no $what in the netlist"
+    }
+    set found {}
+    foreach path $paths {
+        set index [lsearch -exact -index 0 $ranked $path]
+        if {$index < 0} {
+            error "measure: $path, the $what, is missing from the noise listing"
+        }
+        set value [lindex $ranked $index 1]
+        if {!($value > 0)} {
+            error "measure: $path, the $what, gives no noise"
+        }
+        lappend found [list $path $value]
+    }
+    return $found
 }
 
 package provide measure 1.0

@@ -44,14 +44,7 @@ proc sweep::first_stage {input residue first_input first second_input second vdd
 
     set from [expr {max(-$span, $lower + $margin)}]
     set to [expr {min($span, $upper - $margin)}]
-    set x {}
-    set y {}
-    foreach level $input current $residue {
-        if {$level >= $from && $level <= $to} {
-            lappend x $level
-            lappend y $current
-        }
-    }
+    lassign [measure::window $input $residue $from $to] x y
     if {[llength $x] < 5} {
         error "sweep: only [llength $x] points between the thresholds"
     }

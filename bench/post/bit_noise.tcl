@@ -4,26 +4,14 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 set f_low 1e3
 set f_n 115e6
 
-proc fail {message} {
-    puts stderr "bit_noise: $message"
-    exit 1
-}
-
-proc table {name columns} {
-    if {[catch {set rows [measure::read_table [file join $::env(SIGNOFF_DIR) $name] $columns]} message]} {
-        fail $message
-    }
-    return $rows
-}
-
-set gain_rows [table bit_noise_gain.txt 2]
-set noise_rows [table bit_noise_output.txt 2]
+set gain_rows [measure::run_table bit_noise_gain.txt 2]
+set noise_rows [measure::run_table bit_noise_output.txt 2]
 if {[measure::column $gain_rows 0] ne [measure::column $noise_rows 0]} {
-    fail "gain and noise have different sweeps"
+    measure::fail "gain and noise have different sweeps"
 }
 set gain_low [lindex $gain_rows 0 1]
 if {$gain_low < 1.5 || $gain_low > 2.5} {
-    fail "current gain [format %.4f $gain_low] at the lowest frequency is not near 2"
+    measure::fail "current gain [format %.4f $gain_low] at the lowest frequency is not near 2"
 }
 
 # output current noise referred to the input through the gain at each frequency
@@ -33,19 +21,19 @@ foreach g $gain_rows n $noise_rows {
 }
 set freqs [measure::column $noise_rows 0]
 if {[catch {set input [measure::integrate_psd $freqs $psd $f_low $f_n]} message]} {
-    fail $message
+    measure::fail $message
 }
 
 # ranking from per-source sums, only where they add up to the total
 if {[catch {set parts [measure::noise_sources [file join $::env(SIGNOFF_DIR) bit_noise_parts.txt]]} message]} {
-    fail $message
+    measure::fail $message
 }
 set total [dict get $parts total]
 set sum [dict get $parts sum]
 puts [format "listing over 1 kHz to 1 GHz: sources add to %.4g A rms against onoise_total %.4g A rms (%+.2f %%)" \
     $sum $total [expr {($sum / $total - 1) * 100}]]
 if {abs($sum / $total - 1) > 0.05} {
-    fail "the listing's sources miss its total by more than 5 %, so no device can be ranked from it"
+    measure::fail "the listing's sources miss its total by more than 5 %, so no device can be ranked from it"
 }
 set devices [dict get $parts devices]
 set ranked {}

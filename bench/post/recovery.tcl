@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] .. lib stage.tcl]
 
-set path [file join $::env(SIGNOFF_DIR) recovery.txt]
-if {[catch {set result [stage::recovery $path $::env(SIGNOFF_VDD)]} message]} {
+if {[catch {set result [stage::recovery $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)]} message]} {
     puts stderr "recovery: $message"
     exit 1
 }

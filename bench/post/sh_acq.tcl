@@ -70,7 +70,8 @@ puts [format "long track phase %.2f to %.2f ns, final output %.4f uA" \
     [expr {[dict get $result long_start] * 1e9}] [expr {[dict get $result long_stop] * 1e9}] [expr {[dict get $result final] * 1e6}]]
 puts [format "the dac of bit cell 1 switches %.2f ns after the hold edge, the overload lasts %.2f ns into track" \
     [expr {$dac_time * 1e9}] [expr {$overload * 1e9}]]
-puts [format "judged track phase %.2f to %.2f ns, %s" [expr {$start * 1e9}] [expr {$stop * 1e9}] \
-    [expr {[dict get $result settled] ? "settled at its end" : "not settled by its end"}]]
+puts [format "judged track phase %.2f to %.2f ns, hold edge from %.2f ns, %s" [expr {$start * 1e9}] [expr {$stop * 1e9}] \
+    [expr {[dict get $result edge] * 1e9}] \
+    [expr {[dict get $result settled] ? "settled before the edge" : "not settled before the edge"}]]
 puts [format "dac_switch_ns = %.3f" [expr {$dac_time * 1e9}]]
 puts [format "acquisition_ns = %.3f" [expr {[dict get $result settle] * 1e9}]]

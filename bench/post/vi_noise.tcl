@@ -1,25 +1,20 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
-proc fail {message} {
-    puts stderr "vi_noise: $message"
-    exit 1
-}
-
 if {[catch {
     set gain [lindex [measure::column [measure::read_table [file join $::env(SIGNOFF_DIR) vi_noise_gain.txt] 2] 1] 0]
     set listing [measure::noise_sources [file join $::env(SIGNOFF_DIR) vi_noise_parts.txt]]
 } message]} {
-    fail $message
+    measure::fail $message
 }
 
 # the s/h output holds the s/h's own noise too, so the figure and the
 # ranking come from the per-source sums of the transconductor's devices
 set closure [expr {[dict get $listing sum] / [dict get $listing total]}]
 if {abs($closure - 1) > 0.05} {
-    fail [format "per-source entries add to %.3f of the listed total" $closure]
+    measure::fail [format "per-source entries add to %.3f of the listed total" $closure]
 }
 if {$gain < 0.5 || $gain > 2} {
-    fail "s/h current gain $gain out of range"
+    measure::fail "s/h current gain $gain out of range"
 }
 set power 0.0
 set ranking {}
