@@ -16,7 +16,10 @@ rclock clock_source clk 50
 
 * reset released after eighteen cycles
 vreset reset_source 0 pwl(0 0 {first+18*period} 0 {first+18*period+1n} {vddd})
+* the reset line with its wiring. With gate loads alone, the run ended in
+* timestep too small at rst_n at ss_hot.
 rreset reset_source rst_n 1k
+creset rst_n 0 1p
 
 * power-up over samples 0 to 19, the slowest bias start-up (ss_cold) takes
 * about 1.1 us, then the ramp over 41 samples, three low samples and the marker

@@ -187,6 +187,7 @@ Whole-circuit operating point
 CPU time of the whole-circuit run
    At reltol=1e-4 the 2.7 us run advanced about 100 ns in 72 s at tt, so the whole run would have taken about 33 minutes. Most of the time went into device evaluation at 23 accepted points per nanosecond around the clock edges. The adc bench judges codes only, and decisions need about 1 uA in 20 uA, so its deck sets reltol=1e-3 and trtol=20, which cut the iterations by 2.8 times.
    The step limit of the deck's .tran (0.1 ns) then set most of the steps. The same deck took 20.5 minutes at tt with 0.1 ns and 13.4 minutes with 0.25 ns, with the same ramp and marker codes (adc, tt, drawn sh_core and dac, 2026-12-22), and 15.1 to 17.2 minutes at ss_cold, ss_hot and ff_cold with the same fault counts as the sign-off run of the same day (one late marker at ss_cold, none elsewhere). With 0.5 ns the run stopped at 1.14 us (timestep too small at clk), and with 1 ns at 62 ns (at rst_n), so the limit stays at 0.25 ns.
+   With the faster S/H loop and code +8 the same deck stopped at 2.21 us at ss_hot, again with timestep too small at rst_n (sign-off run, 2026-12-22). The reset line was driven through 1 kOhm into gate loads alone. With 1 pF on it, as its wiring would give, the run at ss_hot reads faults = 0 (adc, ss_hot, 2026-12-22).
 
 Trim law broken in the pipeline
    The trim bench at tt (2026-12-21, committed code +5 at the time) read a first-stage gain error of -0.134 % at code +5, +0.054 % at +6, -17.23 % at +4, -12.37 % at -16 and +1.72 % at +15. Codes +5, +6 and +15 follow the square-root law (about 0.19 % a code), while +4 and -16 fall by 12 to 17 %, the same size as the misses of the gain bench at ss_cold and ss_hot. One mechanism is likely behind all of them: a residue that recovers slowly after a large step, for example when the S/H1 output overshoots below -30 uA and cuts off the mirror2x input, which then needs 37 to 43 ns. This is inferred, not proven, and is open. The committed code is +6, the best one found at tt.
@@ -197,6 +198,7 @@ Residue off by up to 17 % after a metastable start
 
 Latency marker one code low at ss_cold
    With noise attempt 3 in the S/H and without CF in the transconductor, the whole circuit reads every code of the ramp in order at ss_cold, but the marker sample reads 6 where 7 is due, and 7 from the next sample on (adc, ss_cold, drawn sh_core and dac, 2026-12-22; marker codes 0 0 0 6 7 7 7). At tt the same bench reads faults = 0. The marker is a step of about 2.9 FS at ss_cold, held through the hold phase and acquired in one track phase, which is the case that sh_acq shows unsettled at the slow corners (23.2 to 23.4 ns, the phase length). The cause is inferred from these two benches and was not proven by reading the held value of S/H1 in the adc run. The first-cut S/H, with its wider track band, passed the same marker at every corner. This is open, together with the acquisition row.
+   With acquisition attempt 4, which brought sh_acq at ss_cold from 23.4 to 20.4 ns, the marker codes at ss_cold are unchanged (adc, ss_cold, code +9, drawn sh_core and dac, 2026-12-22). A by-hand copy of that run with 0 V ammeters at the three stage inputs stopped at 3.01 us with timestep too small at rst_n, before the marker, so the held values were not read and the cause is still not established.
 
 S/H input node moves with the residue
    In the same gain deck, node x of S/H2 moved from 1.3765 V to 1.5976 V for residues of -18.8 to +16.5 uA, about 6.3 kOhm (ss_hot, schematic, 2026-12-22), against the 50 mV that the plan allows on a signal terminal. The loop amplifier of noise attempt 3 (8/1 um pair with RB1, RB2 as loads) has less gain than the earlier 100/0.5 um pair with helper sources. It did not cost gain in the first stage, and it is open.
