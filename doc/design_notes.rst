@@ -224,3 +224,4 @@ Trim codes lost between runs
 
 Narrow mirror unit stops the second gain run
    With the planted fault mirror_unit_width (one output unit of mirror2x 5 % narrower) on the 60 uA mirror2x, a by-hand copy of the gain deck at tt converges for the committed code and reads gain_trimmed at -2.420 %, so the decided start lets the fault show. The second run at trim code 0 finds no operating point (gmin and source stepping fail, then "timestep too small"), which voids the run. The same circuit with code 0 from a fresh start fails the same way, while a reset alone does not. A .nodeset of held, d and gate in both blocks let the faulty circuit converge at code 0 from a fresh start, but in the whole gain deck the second run still failed for the faulty circuit and now failed for the fault-free one as well (its first run read -0.0651 %, as without the .nodeset), so the deck keeps no .nodeset. The fault is therefore still not caught by a figure.
+   With code +8 the sign-off run caught the fault at every corner, reading gain_trimmed at -2.08 to -2.40 % (faults check of the sign-off run, 2026-12-22), so both runs of the gain deck found their operating point there.

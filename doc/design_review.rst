@@ -120,13 +120,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - fatal for model_sndr
      - Small capacitance at x, compensation away from x, no unsuppressed bias devices on the held voltage, a hold-node band no wider than acquisition needs, the largest pair overdrive, and gate area that keeps flicker below thermal noise in the output devices. S/H budget 25 nA.
      - row sh_noise at every corner, attempt 3 in the design notes
-     - open: attempt 3 reads 44.3 to 71.2 nA (sh_noise, schematic); the floor at these sizes is 18 to 31 nA
+     - open: 51.3 to 86.6 nA on the drawn core after acquisition attempt 4 widened the track band (44.3 to 71.2 nA at attempt 3, schematic); the floor at the sizes of attempt 3 is 18 to 31 nA
    * - R14
      - The noise band was chosen below what acquisition needs (f_n of 65 MHz at ss_hot settles one pole to 0.1 % in 27 ns).
      - serious
      - f_n follows from acquisition, the track response is shaped toward critical damping, and the budgets use f_n near 115 MHz.
      - sh_noise prints f_3dB and f_n beside the figure; row sh_acquisition
-     - open: f_n is 57.5 to 124.6 MHz and the track response too slow for the window at the slow corners
+     - open: f_n is 82.3 to 184.7 MHz after acquisition attempt 4, and sh_acquisition is met at tt only (19.70 ns) and missed at ss_cold, ss_hot and ff_cold (20.44 to 23.67 ns)
    * - R15
      - The SNDR budget left out the gain error shared by every stage, used the stretch linearity and ignored the smaller full scale at the slow corners.
      - serious
@@ -138,31 +138,31 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The final value comes from the same input held through a long track phase in the same run.
      - tests/sh.test (a trace still creeping at the end of its phase reads as not settled); row sh_acquisition
-     - closed for the bench; the row misses (23.2 to 23.9 ns)
+     - closed for the bench, which also ends its judged window where the hold edge begins; the row reads 19.70 ns at tt and 20.44 to 23.67 ns at the other corners
    * - R17
      - The overload of sh_acq ended when track began, while in the pipeline the stale residue stays until the DAC of the stage before has switched.
      - serious
      - The overload of three times full scale lasts into track for the bit cell's strobe-to-DAC time at that corner.
      - row sh_acquisition at every corner
-     - closed for the bench; the row misses (23.2 to 23.9 ns)
+     - closed for the bench; the row misses at ss_cold, ss_hot and ff_cold
    * - R18
      - The residue was wrong in the pipeline at the slow corners (gain_trimmed -14.67 % at ss_cold), and the trim law broke at codes -16 and +4 at tt.
      - fatal for gain_trimmed
      - Every latch of the first-stage decks starts decided, and the code was chosen again at tt. The mirror input still cuts off below about -27 uA.
      - row gain_trimmed at every corner; trim bench and make trim-sweep
-     - closed: the compression came from a metastable start of the first-stage decks, and gain_trimmed reads -0.076 to +0.224 % at every corner with code +9
+     - closed for gain_trimmed: the compression came from a metastable start of the first-stage decks, and with the faster S/H loop and code +8 gain_trimmed reads -0.038 to +0.203 % at every corner. The mirror input conducts down to -48 uA with the 60 uA offset. The trim bench stops at code +7 (operating point), so trim_best is open
    * - R19
      - The 2x mirror had no matching budget (4 um2 devices, roughly 1 % of gain sigma a stage).
      - serious
      - First-stage gain sigma budgeted at 0.6 %, comparator, threshold and S/H offsets at 4 uA for 3 sigma, gain sigma of later stages reported.
      - own rows stage_gain_mismatch, threshold_upper_mismatch, threshold_lower_mismatch and mirror_mismatch
-     - open: stage_gain_mismatch reads 2.34 % of sigma and the thresholds 6.73 and 6.52 uA for 3 sigma; mirror_mismatch reads 1.15 %
+     - open: stage_gain_mismatch reads 1.96 % of sigma and the thresholds 6.55 and 6.90 uA for 3 sigma; mirror_mismatch reads 0.72 % with the 60 uA input offset
    * - R20
      - CI took 41 minutes before the drawn core and the model bench were in it.
      - serious
      - .ci/run within 30 minutes on 8 cores with the drawn core's checks, sweeps as make targets with recorded results.
      - CI time in the README
-     - open: .ci/run took 81 minutes on 2026-12-22
+     - open: .ci/run took 38 minutes on 2026-12-22 (see the README)
    * - R21
      - The leaf schematics were grids of devices with a label on every pin.
      - serious for hand-over
@@ -174,10 +174,10 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - Overrange of twice full scale recovered within one phase, and a late decision within 0.2 uA of a threshold still gives a settled residue, both shown by a first-stage bench at every corner.
      - bench recovery, own rows overrange_recovery and threshold_settling at every corner
-     - open: the recovery bench runs, but its levels do not yet straddle the thresholds, so it gives no figure
+     - open: the bench finds its levels in the run and reads 130.7 to 173.7 nA at tt, ss_cold and ss_hot, set by the first sample after +40 uA (S/H1 acquisition and the DAC unit drains)
    * - R23
      - The input regulation loop of mirror2x had no stability row.
      - serious
      - Locked row mirror_stability, loaded by the S/H output.
      - bench mirror_loop at every corner
-     - closed (65.8 to 68.3 deg)
+     - closed (75.3 to 83.5 deg with the 60 uA input offset)

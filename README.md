@@ -15,37 +15,35 @@ Each S/H is sh_core (pairs, cascodes, converter and output mirrors, sampling swi
 
 ## Results
 
-Figures of the whole `signoff run` of every configuration in signoff/, made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-22). sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. The mismatch rows come from the same benches run with `signoff sim` after that run, because their sweep was widened for S/H offsets beyond 5 uA. The verdict is SIGNOFF OPEN for gyron and sh_core, and SIGNOFF PASS for dac_core. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
+Figures of the `signoff run` of gyron.toml made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-22, commit "Reset line of the whole-circuit bench carries 1 pF"). sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. The recovery figures at tt, ss_cold and ss_hot come from the run of the commit before, which differs only in the reset line of the whole-circuit bench; the mismatch sigmas are computed from the samples that the run printed. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
 | function_typical, function | adc.faults | max 0 | 0 | 1 | 0 | 0 | met at tt, ss_hot, ff_cold; missed at ss_cold (latency marker one code low) |
-| sh_linearity (own stand-in sh_core_linearity) | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0467 | 0.0535 | 0.0791 | 0.0408 | met on the drawn core; the locked row is not measured (cell sh, see pending) |
-| sh_acquisition (sh_core_acquisition) | sh_acq.acquisition_ns | max 20 ns | 23.54 | 23.35 | 23.21 | 23.87 | missed: not settled within the track phase |
-| sh_noise (sh_core_noise), estimate | sh_noise.input_na | max 15 nA | 55.9 | 50.4 | 44.3 | 71.2 | missed; schematic figures, the bench stops on the drawn core |
-| sh_stability (sh_core_stability) | sh_loop.phase_margin_deg | min 60 deg | 70.03 | 70.29 | 75.46 | 63.75 | met on the drawn core |
-| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 93.14 | 95.05 | 94.03 | 68.92 | met |
-| mirror_stability | mirror_loop.phase_margin_deg | min 60 deg | 68.27 | 68.30 | 65.76 | 67.79 | met |
+| sh_linearity (own stand-in sh_core_linearity) | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0524 | 0.0568 | 0.0616 | 0.0538 | met on the drawn core; the locked row is not measured (cell sh, see pending) |
+| sh_acquisition (sh_core_acquisition) | sh_acq.acquisition_ns | max 20 ns | 19.70 | 20.44 | 22.81 | 23.67 | met at tt, missed at the other corners |
+| sh_noise (sh_core_noise), estimate | sh_noise.input_na | max 15 nA | 66.1 | 58.1 | 51.3 | 86.6 | missed, on the drawn core |
+| sh_stability (sh_core_stability) | sh_loop.phase_margin_deg | min 60 deg | 75.57 | 75.83 | 82.25 | 67.98 | met on the drawn core |
+| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 93.14 | 95.05 | 94.03 | 68.93 | met |
+| mirror_stability | mirror_loop.phase_margin_deg | min 60 deg | 79.90 | 81.41 | 83.45 | 75.29 | met |
 | dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0618 | | | | met (50 samples, drawn dac) |
-| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.0757 | +0.2244 | -0.1883 | -0.1157 | met, code +9 |
-| gain_untrimmed | gain.untrimmed_pct | reported | -1.754 | -1.517 | -1.855 | -1.802 | reported |
-| bitblock_current | supply.idd_ma | max 3.2 mA | 1.352 | | | | met |
+| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.038 | +0.203 | +0.006 | -0.031 | met, code +8 |
+| gain_untrimmed | gain.untrimmed_pct | reported | -1.535 | -1.347 | -1.485 | -1.536 | reported |
+| bitblock_current | supply.idd_ma | max 3.2 mA | 1.565 | | | | met |
 | bias_startup | bias_start.settle_us | max 2 us | 1.124 | 1.079 | 1.237 | 1.006 | met |
-| trim_best (own) | trim.neighbours_better | max 0 | 0 | | | | met: -0.076 % at +9, -0.260 % at +8, +0.109 % at +10 |
-| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 2.34 | | | | missed (30 samples) |
-| threshold_upper_mismatch, threshold_lower_mismatch (own) | mm_stage.*_offset_ua | 3 sigma max 4 uA | 6.73, 6.52 | | | | missed (30 samples) |
-| mirror_mismatch (own) | mirror_mm.gain_error_pct | sigma, reported | 1.15 | | | | reported (30 samples) |
-| overrange_recovery, threshold_settling (own) | recovery.* | max 20 nA | | | | | no figure yet |
-| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 25.0 | 22.2 | 20.5 | 30.8 | reported |
-| bit_noise (own), estimate | bit_noise.input_na | reported, budget 10 nA | 27.6 | 25.4 | 29.3 | 26.7 | reported |
+| trim_best (own) | trim.neighbours_better | max 0 | | | | | no figure: the run at code +7 finds no operating point (pending) |
+| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 1.96 | | | | missed (30 samples) |
+| threshold_upper_mismatch, threshold_lower_mismatch (own) | mm_stage.*_offset_ua | 3 sigma max 4 uA | 6.55, 6.90 | | | | missed (30 samples) |
+| mirror_mismatch (own) | mirror_mm.gain_error_pct | sigma, reported | 0.72 | | | | reported (30 samples) |
+| overrange_recovery, threshold_settling (own) | recovery.*_na | max 20 nA | 130.7 | 153.9 | 173.7 | | missed |
+| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 28.9 | 25.0 | 23.4 | 36.2 | reported |
+| bit_noise (own), estimate | bit_noise.input_na | reported, budget 10 nA | 34.0 | 31.1 | 34.9 | 33.6 | reported |
 | dac_unit_current (own) | unit.unit_ua | reported | 20.07 | 17.47 | 17.20 | 24.06 | reported |
 | full_scale_volts (own) | unit.full_scale_v | reported | 0.502 | 0.426 | 0.577 | 0.443 | reported |
-| dac_unit_error (dac_core, own) | dac_error.worst_error_pct | max 0.05 % | 0.00026 | 0.00001 | 0.00018 | 0.00054 | met, DRC clean, LVS matched |
-| sh_core_static_linearity (sh_core, own) | sh_core_static.deviation_pct | max 0.05 % | 0.0099 | 0.0190 | 0.0248 | 0.0267 | read on the schematic of sh_bias (pending); DRC clean, LVS matched |
 | model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built |
 | logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built |
 
-The committed trim code is +9 (design/trim_code.spice), chosen at tt with the trim bench, which compares it with codes +8 and +10. The span of the trim over all 32 codes is read by `make trim-sweep`, which was not run for this circuit. sh_core_static_linearity figures come from the drawn core's own configuration in an earlier run of the same day.
+The committed trim code is +8 (design/trim_code.spice). The gain bench reads it at every corner, while the trim bench, which compares it with codes +7 and +9, stops at +7. The span of the trim over all 32 codes is read by `make trim-sweep`, which was not run for this circuit.
 
 ## Full scale
 
@@ -87,7 +85,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 81 minutes on 2026-12-22 and ended in SIGNOFF FAIL for gyron, against the aim of 30 minutes; the items that failed there stand in signoff/pending of this commit, which was not run whole again. The whole-circuit bench took about 40 minutes a corner in that run, against 15 minutes at the first landing, and about 37 minutes in runs with four other simulations beside it. A run of the first-landing netlists on the same machine did not finish in 15 minutes either, so most of the change lies with the machine rather than the circuit, and the 20-minute budget of the whole-circuit run is missed. The gain bench took about 15 minutes a corner (two transients) and the trim bench about 20 minutes (three). The S/H benches on the drawn core took 10 to 15 minutes for sh_lin and 5 to 10 minutes for sh_acq, and the mismatch benches under two minutes each on 6 cores. signoff starts the benches in the order of signoff/gyron.toml, so the four gain runs waited for free cores behind the four whole-circuit runs.
+.ci/run in a fresh clone on 8 cores took 38 minutes on 2026-12-22 (commit "Reset line of the whole-circuit bench carries 1 pF"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron, only because the planted fault mirror_unit_width was now caught at every corner while signoff/pending still held a row for it, so make stopped before sh_core.toml. The row was removed afterwards, and sh_core.toml was run on its own in the same clone. The whole of .ci/run was not run again on the commit that holds these records. The slowest benches were recovery (about 20 minutes a corner, six bisection runs and the sequence), the whole-circuit bench (15 to 17 minutes a corner, after its step limit went from 0.1 to 0.25 ns), the trim bench (about 11 minutes for three transients) and the gain bench (about 8 minutes a corner). The planted fault mirror_unit_width reruns the gain bench at every corner after the benches, and the sh_core and dac_core configurations run after gyron. signoff did not start the benches strictly in the order of signoff/gyron.toml, so recovery began only after the whole-circuit runs.
 
 ## Files
 
