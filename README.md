@@ -85,7 +85,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 38 minutes on 2026-12-22 (commit "Reset line of the whole-circuit bench carries 1 pF"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron, only because the planted fault mirror_unit_width was now caught at every corner while signoff/pending still held a row for it, so make stopped before sh_core.toml. The row was removed afterwards, and sh_core.toml was run on its own in the same clone. The whole of .ci/run was not run again on the commit that holds these records. The slowest benches were recovery (about 20 minutes a corner, six bisection runs and the sequence), the whole-circuit bench (15 to 17 minutes a corner, after its step limit went from 0.1 to 0.25 ns), the trim bench (about 11 minutes for three transients) and the gain bench (about 8 minutes a corner). The planted fault mirror_unit_width reruns the gain bench at every corner after the benches, and the sh_core and dac_core configurations run after gyron. signoff did not start the benches strictly in the order of signoff/gyron.toml, so recovery began only after the whole-circuit runs.
+.ci/run in a fresh clone on 8 cores took 38 minutes on 2026-12-22 (commit "Reset line of the whole-circuit bench carries 1 pF"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron, only because the planted fault mirror_unit_width was now caught at every corner while signoff/pending still held a row for it, so make stopped before sh_core.toml. The row was removed afterwards, and `signoff run signoff/sh_core.toml` in the same clone ended SIGNOFF OPEN, with DRC clean, LVS matched and sh_core_static_linearity read on the schematic of sh_bias (pending). dac_core.toml ended SIGNOFF PASS in the CI run. The whole of .ci/run was not run again on the commit that holds these records. The slowest benches were recovery (about 20 minutes a corner, six bisection runs and the sequence), the whole-circuit bench (15 to 17 minutes a corner, after its step limit went from 0.1 to 0.25 ns), the trim bench (about 11 minutes for three transients) and the gain bench (about 8 minutes a corner). The planted fault mirror_unit_width reruns the gain bench at every corner after the benches, and the sh_core and dac_core configurations run after gyron. signoff did not start the benches strictly in the order of signoff/gyron.toml, so recovery began only after the whole-circuit runs.
 
 ## Files
 
