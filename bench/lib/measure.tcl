@@ -555,6 +555,19 @@ proc measure::run_table {name columns} {
     return $rows
 }
 
+# Per-source sums of an integrated noise listing in the run folder, trusted
+# only where they come within 5 % of its total. The post stops otherwise.
+proc measure::run_sources {name} {
+    if {[catch {noise_sources [file join $::env(SIGNOFF_DIR) $name]} parts]} {
+        fail $parts
+    }
+    set closure [expr {[dict get $parts sum] / [dict get $parts total]}]
+    if {abs($closure - 1) > 0.05} {
+        fail [format "the sources of %s add to %.3f of its total, so no device can be ranked from it" $name $closure]
+    }
+    return $parts
+}
+
 # subcircuits and top-level instances of a deck and the files it includes,
 # lower case as ngspice names them
 proc measure::read_netlist {path {netlist {}}} {
