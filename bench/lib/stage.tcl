@@ -64,7 +64,6 @@ proc stage::trim_law {error code other} {
     return [expr {100 * ((1 + $error / 100.0) * sqrt($ratio) - 1)}]
 }
 
-
 # residue settled into s/h2 just before phi1 of sample k ends, interpolated
 # between time points, with its decision code
 proc stage::sample {times residue lo hi k vdd path} {
