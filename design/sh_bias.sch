@@ -29,7 +29,7 @@ T {the rppd in each diode source sets the headroom of the device it biases} 700 
 T {pair cascode bias} 1820 -390 0 0 0.4 0.4 {}
 T {a replica of the follower level sets the pair cascode gates, so the pair keeps its headroom as vdda moves} 1820 -351 0 0 0.25 0.25 {}
 T {half-supply reference and input clamp} 2730 -390 0 0 0.4 0.4 {}
-T {vref is filtered apart from vdiv, because the clamp kicks vdiv} 2730 -351 0 0 0.25 0.25 {}
+T {vref has a divider of its own, because the clamp pulls vdiv while an overload sits on cx} 2730 -351 0 0 0.25 0.25 {}
 T {trim of 2Is} -140 390 0 0 0.4 0.4 {}
 T {every unit is built from equal 0.99u fingers, because narrow-width effect made unequal widths unequal in current} -140 429 0 0 0.25 0.25 {}
 T {trim4 is the sign bit: its unit sinks 16 steps from ts1 when set} -140 455 0 0 0.25 0.25 {}
@@ -52,10 +52,11 @@ N 1960 -230 1960 -160 {lab=brp}
 N 2408 -230 2408 -160 {lab=grp}
 N 2408 -100 2408 -30 {lab=pcas}
 N 2800 -230 2800 -160 {lab=vdiv}
-N 3136 -230 3136 -160 {lab=vref}
-N 3360 -230 3360 -160 {lab=dn}
-N 3584 -230 3584 -160 {lab=dp}
-N 3808 -230 3808 -160 {lab=cx}
+N 3136 -230 3136 -160 {lab=vdivref}
+N 3472 -230 3472 -160 {lab=vref}
+N 3696 -230 3696 -160 {lab=dn}
+N 3920 -230 3920 -160 {lab=dp}
+N 4144 -230 4144 -160 {lab=cx}
 N 0 615 0 685 {lab=tq0}
 N 196 615 196 685 {lab=tb0}
 N 420 615 420 685 {lab=tq1}
@@ -87,12 +88,12 @@ N 1960 -130 2020 -130 {lab=vssa}
 N 2184 -260 2244 -260 {lab=vdda}
 N 2408 -260 2468 -260 {lab=vssa}
 N 2408 0 2468 0 {lab=vssa}
-N 3360 -260 3420 -260 {lab=vdda}
-N 3360 -130 3420 -130 {lab=vssa}
-N 3584 -260 3644 -260 {lab=vdiv}
-N 3584 -130 3644 -130 {lab=vssa}
-N 3808 -260 3868 -260 {lab=vssa}
-N 3808 -130 3868 -130 {lab=cx}
+N 3696 -260 3756 -260 {lab=vdda}
+N 3696 -130 3756 -130 {lab=vssa}
+N 3920 -260 3980 -260 {lab=vdiv}
+N 3920 -130 3980 -130 {lab=vssa}
+N 4144 -260 4204 -260 {lab=vssa}
+N 4144 -130 4204 -130 {lab=cx}
 N 0 585 60 585 {lab=vdda}
 N 0 715 60 715 {lab=vdda}
 N 196 585 256 585 {lab=vdda}
@@ -141,14 +142,14 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2388 0 0 0 {name=MN10 l=2u w=22u ng=2 m=1 model=s
 C {sg13g2_pr/rppd.sym} 2800 -260 0 0 {name=RD1 w=0.500e-6 l=192.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2800 -130 0 0 {name=RD2 w=0.500e-6 l=192.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2968 -130 0 0 {name=CD model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3136 -260 0 0 {name=RF w=0.500e-6 l=96.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3136 -130 0 0 {name=CF model=cap_cmim w=30.00e-6 l=30.00e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3340 -260 0 0 {name=MDP1 l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3340 -130 0 0 {name=MDN1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3564 -260 0 0 {name=MDP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3564 -130 0 0 {name=MDN2 l=2u w=22u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3788 -260 0 0 {name=MDN3 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3788 -130 0 0 {name=MDP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3472 -260 0 0 {name=RF w=0.500e-6 l=96.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3472 -130 0 0 {name=CF model=cap_cmim w=30.00e-6 l=30.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3676 -260 0 0 {name=MDP1 l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3676 -130 0 0 {name=MDN1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -260 0 0 {name=MDP2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -130 0 0 {name=MDN2 l=2u w=22u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4124 -260 0 0 {name=MDN3 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4124 -130 0 0 {name=MDP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 585 0 0 {name=MTR0 l=2u w=0.99u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 715 0 0 {name=MTS0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 176 585 0 0 {name=MI0P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -238,26 +239,26 @@ C {lab_pin.sym} 2800 -290 0 1 {name=l61 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2800 -100 0 1 {name=l62 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2968 -160 0 1 {name=l63 sig_type=std_logic lab=vdiv}
 C {lab_pin.sym} 2968 -100 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3136 -290 0 1 {name=l65 sig_type=std_logic lab=vdiv}
-C {lab_pin.sym} 3136 -100 0 1 {name=l66 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3320 -260 0 0 {name=l67 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 3360 -290 0 1 {name=l68 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3420 -260 0 1 {name=l69 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3320 -130 0 0 {name=l70 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3360 -100 0 1 {name=l71 sig_type=std_logic lab=vdiv}
-C {lab_pin.sym} 3420 -130 0 1 {name=l72 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3544 -260 0 0 {name=l73 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 3584 -290 0 1 {name=l74 sig_type=std_logic lab=vdiv}
-C {lab_pin.sym} 3644 -260 0 1 {name=l75 sig_type=std_logic lab=vdiv}
-C {lab_pin.sym} 3544 -130 0 0 {name=l76 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 3584 -100 0 1 {name=l77 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3644 -130 0 1 {name=l78 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3808 -290 0 1 {name=l79 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3768 -260 0 0 {name=l80 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3868 -260 0 1 {name=l81 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3808 -100 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 3768 -130 0 0 {name=l83 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 3868 -130 0 1 {name=l84 sig_type=std_logic lab=cx}
+C {lab_pin.sym} 3472 -290 0 1 {name=l65 sig_type=std_logic lab=vdivref}
+C {lab_pin.sym} 3472 -100 0 1 {name=l66 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3656 -260 0 0 {name=l67 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3696 -290 0 1 {name=l68 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3756 -260 0 1 {name=l69 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3656 -130 0 0 {name=l70 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3696 -100 0 1 {name=l71 sig_type=std_logic lab=vdiv}
+C {lab_pin.sym} 3756 -130 0 1 {name=l72 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3880 -260 0 0 {name=l73 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 3920 -290 0 1 {name=l74 sig_type=std_logic lab=vdiv}
+C {lab_pin.sym} 3980 -260 0 1 {name=l75 sig_type=std_logic lab=vdiv}
+C {lab_pin.sym} 3880 -130 0 0 {name=l76 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3920 -100 0 1 {name=l77 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3980 -130 0 1 {name=l78 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4144 -290 0 1 {name=l79 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 4104 -260 0 0 {name=l80 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 4204 -260 0 1 {name=l81 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4144 -100 0 1 {name=l82 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 4104 -130 0 0 {name=l83 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 4204 -130 0 1 {name=l84 sig_type=std_logic lab=cx}
 C {lab_pin.sym} -40 585 0 0 {name=l85 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 555 0 1 {name=l86 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 60 585 0 1 {name=l87 sig_type=std_logic lab=vdda}
@@ -344,10 +345,10 @@ C {lab_pin.sym} 1960 -230 0 1 {name=l167 sig_type=std_logic lab=brp}
 C {lab_pin.sym} 2408 -230 0 1 {name=l168 sig_type=std_logic lab=grp}
 C {lab_pin.sym} 2408 -100 0 1 {name=l169 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2800 -230 0 1 {name=l170 sig_type=std_logic lab=vdiv}
-C {lab_pin.sym} 3136 -230 0 1 {name=l171 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 3360 -230 0 1 {name=l172 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3584 -230 0 1 {name=l173 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 3808 -230 0 1 {name=l174 sig_type=std_logic lab=cx}
+C {lab_pin.sym} 3472 -230 0 1 {name=l171 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3696 -230 0 1 {name=l172 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3920 -230 0 1 {name=l173 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 4144 -230 0 1 {name=l174 sig_type=std_logic lab=cx}
 C {lab_pin.sym} 0 615 0 1 {name=l175 sig_type=std_logic lab=tq0}
 C {lab_pin.sym} 196 615 0 1 {name=l176 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 420 615 0 1 {name=l177 sig_type=std_logic lab=tq1}
@@ -358,3 +359,11 @@ C {lab_pin.sym} 1260 615 0 1 {name=l181 sig_type=std_logic lab=tq3}
 C {lab_pin.sym} 1456 615 0 1 {name=l182 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 1820 615 0 1 {name=l183 sig_type=std_logic lab=tq4}
 C {lab_pin.sym} 264 -130 0 1 {name=l184 sig_type=std_logic lab=nb}
+C {sg13g2_pr/rppd.sym} 3136 -260 0 0 {name=RD3 w=0.500e-6 l=192.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3136 -130 0 0 {name=RD4 w=0.500e-6 l=192.000e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3304 -130 0 0 {name=CD2 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3136 -290 0 1 {name=l200 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3136 -100 0 1 {name=l201 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3136 -230 0 1 {name=l202 sig_type=std_logic lab=vdivref}
+C {lab_pin.sym} 3304 -160 0 1 {name=l203 sig_type=std_logic lab=vdivref}
+C {lab_pin.sym} 3304 -100 0 1 {name=l204 sig_type=std_logic lab=vssa}

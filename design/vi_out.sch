@@ -131,13 +131,15 @@ N 1460 120 1460 150 {lab=fb}
 C {lab_pin.sym} 1460 210 0 0 {name=l39 sig_type=std_logic lab=vcm}
 T {25 kOhm, 1.1 % long against} 1480 150 0 0 0.25 0.25 {}
 T {the output conductance of M9} 1480 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 320 0 0 {name=M9 l=8u w=240u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 320 0 0 {name=M9 l=8u w=320u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 320 0 1 {name=l40 sig_type=std_logic lab=vssa}
 N 1320 290 1320 120 {lab=fb}
 C {lab_pin.sym} 1280 320 0 0 {name=l41 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/rppd.sym} 1320 440 0 0 {name=R6 w=6u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 440 0 0 {name=R6 w=8u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 1320 350 1320 410 {lab=sf}
 C {lab_pin.sym} 1320 470 0 0 {name=l42 sig_type=std_logic lab=vssa}
+T {four units of nbias, so that the follower} 1400 330 0 0 0.25 0.25 {}
+T {still conducts at -1.3 FS at ss_cold} 1400 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1160 200 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1160 170 0 0 {name=l43 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1160 230 0 0 {name=l44 sig_type=std_logic lab=vssa}
@@ -184,15 +186,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M14 l=1u w=60u ng=3 m=1 model=sg
 C {lab_pin.sym} 2120 0 0 1 {name=l60 sig_type=std_logic lab=vssa}
 N 2120 -30 2120 -240 {lab=iout}
 C {lab_pin.sym} 2080 0 0 0 {name=l61 sig_type=std_logic lab=ncas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=M15 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 120 0 0 {name=M15 l=8u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 120 0 1 {name=l62 sig_type=std_logic lab=vssa}
 N 2120 30 2120 90 {lab=sd}
 C {lab_pin.sym} 2080 120 0 0 {name=l63 sig_type=std_logic lab=nsinkf}
-C {sg13g2_pr/rppd.sym} 2120 240 0 0 {name=R9 w=2u l=127u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2120 240 0 0 {name=R9 w=2u l=95.25u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 2120 150 2120 210 {lab=ss}
 C {lab_pin.sym} 2120 270 0 0 {name=l64 sig_type=std_logic lab=vssa}
 T {long and narrow, so that its gate} 2160 120 0 0 0.25 0.25 {}
 T {capacitance does not bypass R9 in band} 2160 140 0 0 0.25 0.25 {}
+T {four units of nsink, to match M9} 2160 160 0 0 0.25 0.25 {}
 N 2120 -240 2300 -240 {lab=iout}
 C {lab_pin.sym} 2300 -240 0 1 {name=l65 sig_type=std_logic lab=iout}
 C {sg13g2_pr/cap_cpara.sym} 2300 -150 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}

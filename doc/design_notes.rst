@@ -25,7 +25,7 @@ Gain error and bend of the transconductor
    A DC sweep of vin into a load at vdda/2 read +1.4 % of gain error and 0.18 % of full scale deviation at tt. The output conductance of the 4 um long bias sink added to the signal. 8 um long sinks and an rsil 1.1 % longer than 25 kOhm gave -0.03 % and 0.12 % (by-hand deck, tt, 2026-12-21).
 
 Input transconductor noise and range
-   .noise at ss_hot gives 46 nA rms of vi output current noise from 1 kHz to 135 MHz (by-hand deck, 2026-12-21), against 12 nA in the plan. The output mirror is only lightly degenerated (0.08 V) to leave the follower drain room at ss_cold, and the gate capacitance of the bias sinks bypasses their rppd degeneration inside the band. The vi gain follows rsil, -25.7 % at ss_hot and +35.8 % at ff_cold, while bias_gen is now nearly flat, so the two no longer track. At ff_cold the +-1.25 full-scale ramp of the adc bench asks for about +-34 uA, and the follower cuts off near -30 uA because its bias sink is 30 uA. Both are open.
+   .noise at ss_hot gives 46 nA rms of vi output current noise from 1 kHz to 135 MHz (by-hand deck, 2026-12-21), against 12 nA in the plan. The output mirror is only lightly degenerated (0.08 V) to leave the follower drain room at ss_cold, and the gate capacitance of the bias sinks bypasses their rppd degeneration inside the band. The vi gain follows rsil, -25.7 % at ss_hot and +35.8 % at ff_cold, while bias_gen is now nearly flat, so the two no longer track. At ff_cold the +-1.25 full-scale ramp of the adc bench asks for about +-34 uA, and the follower cuts off near -30 uA because its bias sink is 30 uA. Both are open. The sink was later raised to four units (entry "Latency marker one code low at ss_cold"), and it now carries 35.3 uA at ss_cold and 49.0 uA at ff_cold.
 
 Transconductor noise, attempt 1
    vi_noise (S/H1 tracking as the load, the transconductor's devices summed by source, schematic, 2026-12-22) read 33.0 nA at tt before this change. The output sink M15 led with 17.9 nA, then the output mirror degeneration R8 (11.5 nA), the fb sink M9 (11.4 nA), R7 (9.0 nA) and M11 (8.6 nA). M15 was 240/8 um over 8.2 kOhm, and its gate capacitance of several pF bypassed the degeneration from about 1 MHz, so its channel noise reached the output in band. The output sink now has its own bias line (M16, M17, R10), filtered by R11 and CG near 0.7 MHz, a 12/8 um device and 0.5 V across R9. R2 lifts ncas to keep M14 in saturation. R7 and R8 went from 20 to 30 um, the most that keeps the follower in range at ss_cold (the output stays linear up to vin = 1.725 V in a by-hand DC sweep at ss_cold). CF (60 x 60 um) puts the pole at the mirror input near 30 MHz, which band-limits the follower, the fb sink and rsil. vi_noise now reads 18.8, 16.7, 15.4 and 23.3 nA at tt, ss_cold, ss_hot and ff_cold, and vi_loop 93.2, 95.1, 94.1 and 64.2 deg (schematic, 2026-12-22).
@@ -164,6 +164,109 @@ Acquisition, attempt 4
 Hold edge inside the judged window
    With the faster loop sh_acq still read the length of the phase at every corner. At tt the output sat 10.7 nA from its final value from 427.5 ns on, and moved by -39 nA and then +37 nA only from 431.16 ns, where phi2 began its hold edge with an overshoot of 58 mV above vdda (sh_acq, tt, extracted sh_core, 2026-12-22). The window of the measure ended where phi2 crossed half the supply, 0.2 to 0.3 ns after the kick began, so every corner read as not settled. The kick of the hold edge into the hold nodes is the hold step, which the static and linearity rows judge, and not acquisition. The judged window now ends at the last point before phi2 leaves a band of 0.1 % about its track level, which is the start of the edge. sh_acq then reads 19.70 ns at tt, 20.44 ns at ss_cold, 22.81 ns at ss_hot and 23.67 ns at ff_cold (extracted sh_core, mirror2x with 60 uA offsets, 2026-12-22). At ff_cold the output sits 18.6 nA from its final value through the last 2 ns and crosses 20 nA as the edge begins, and at ss_hot it is 158 nA off at the edge, so the row stays open at three corners. tests/sh.test holds a kicked edge that is left out and a creeping tail that still reads as not settled.
 
+Acquisition, attempt 5
+   Before this change sh_acq read 19.70 ns at tt, 20.44 ns at ss_cold, 22.812 ns at ss_hot and 23.674 ns at ff_cold (extracted sh_core, 2026-12-22), and sh_lin read 0.0524, 0.0568, 0.0616 and 0.0538 %. At ff_cold the waveform of that run was read sample by sample. The error came within 1.75 nA of the final value 15.7 ns after the track edge (423.1 ns), then drifted away to -18.85 nA at 429.1 ns and moved back by only 0.3 nA over the last 1.6 ns before the hold edge. The final value itself is sound, because the long track phase is flat to 0.24 nA over its last 20 ns. So the error is a slow tail and not an offset between the short and the long phase.
+   A by-hand copy of the bench that also saves the core and bias nodes (ff_cold, extracted core, 2026-12-22) showed where the tail comes from. While the +3 FS overload sits on the clamp at cx in the hold phase, the clamp diodes MDN1 and MDP2 pull vdiv up by about 4 mV, and in the following track phase vdiv sits 1.25 mV low. vref follows through RF and CF and relaxes with a time constant of about 20 ns. It was 0.93 mV above its long-phase value at 420 ns and 0.585 mV above it at 430 ns, and x follows vref through the loop. Ideal sources in the same deck gave the following error 23 ns after the track edge, 0.67 ns before the hold edge.
+
+   ===============================================  ==========
+   Source held at its long-phase value (ff_cold)    Error, nA
+   ===============================================  ==========
+   none                                             -18.6
+   vref                                             +3.8
+   vdiv                                             +4.9
+   nf, nfc and pmc                                  -16.9
+   pcas                                             -18.1
+   nb                                               -22.6
+   ===============================================  ==========
+
+   The level of vref does not matter. In an operating point at ff_cold with -20 uA in track, vref 1 mV higher moved the output by 0.15 nA. The tail is the slope, because x must follow vref down at about 0.03 mV/ns, and the converter supplies the current that moves the capacitance on x and on the input node.
+   vref now has a divider of its own in sh_bias (RD3, RD4 and CD2, the same sizes as RD1, RD2 and CD), and RF filters that divider. vdiv feeds only the clamp. The second divider draws 14 uA at ss_hot and 21 uA at ff_cold more from vdda (operating point of sh_acq, 2026-12-22). sh_core is unchanged.
+
+   ==============================================  ========  ========  ========  ========
+   Figure (extracted sh_core, 2026-12-22)          tt        ss_cold   ss_hot    ff_cold
+   ==============================================  ========  ========  ========  ========
+   sh_acq.acquisition_ns, before                   19.70     20.44     22.812    23.674
+   sh_acq.acquisition_ns                           18.401    19.896    22.812    16.547
+   sh_loop.phase_margin_deg                        75.58     75.83     82.26     67.98
+   sh_lin.deviation_pct                            0.0503    0.0555    0.0596    0.0525
+   sh_noise.input_na                               66.13     58.10     51.34     86.60
+   sh_noise track band (f_3db), MHz                78.35     72.59     52.41     117.56
+   sh_core_static.deviation_pct (schematic)        0.01855   0.02448   0.01242   0.04106
+   ==============================================  ========  ========  ========  ========
+
+   The row is met at tt, ss_cold and ff_cold and still misses at ss_hot. sh_noise is unchanged against 66.14, 58.10, 51.35 and 86.61 nA before (same bench and netlist, 2026-12-22).
+   With the vref tail gone, a second tail of the opposite sign is left at tt and ss_cold. It comes from the input of bit cell 1. The node between the S/H output and the bit cell rises by about 60 mV while the output swings back from the overload, and then relaxes with a time constant of 1.9 ns at tt and 2.6 ns at ss_cold (by-hand decks, extracted core). The current that charges the capacitance on the S/H side of the bench's ammeter passes through the ammeter. An ac run of a by-hand deck with that node driven (ss_cold, 50 to 150 MHz) gave 57 fF on the S/H side, of which 20 fF is the wire of the bench, and the S/H output resistance is 60 MOhm, so the slope and not the level counts. At ss_cold the error crosses zero at 428.7 ns and climbs again to +18.25 nA just before the hold edge (sh_acq, ss_cold, 2026-12-22), so that corner is met with little room.
+   The next step named in attempt 4 was built and measured on the drawn core and not kept. M11 and M12 went to 32/0.45 um (ng=8) with MS11 and MS12 at 330/1 um (ng=30), and MTN1, MTN2 to 20 um (ng=2) and MTP1, MTP2 to 40 um (ng=2). On the extracted core the worst margin fell to 58.57 deg at ff_cold, because b1 and b2 carry the larger follower gates and the longer rows added wiring (b2 went from 26.4 to 34.7 fF). Drawing MB21C and MB22C with b1 and b2 on their inner diffusion, and MFC1, MFC2, MPC1 and MPC2 with iout and pm inside, gave 59.57 deg, and CC at 10.5 x 10.5 um gave 62.72 deg (DRC clean, LVS matched). The capacitance on the S/H side of the ammeter fell from 57 to 47 fF (bench wire included). Its figures are below (extracted trial core, 2026-12-22).
+
+   ==============================================  ========  ========  ========  ========
+   Trial with doubled hold path                    tt        ss_cold   ss_hot    ff_cold
+   ==============================================  ========  ========  ========  ========
+   sh_acq.acquisition_ns                           17.973    22.488    21.484    14.916
+   sh_loop.phase_margin_deg                        71.24     70.33     79.17     62.72
+   sh_noise.input_na                               82.09     73.08     62.74     108.81
+   sh_noise track band (f_3db), MHz                105.34    98.54     68.26     167.20
+   ==============================================  ========  ========  ========  ========
+
+   The trial gains 1.3 ns at ss_hot and still misses there. It loses ss_cold, where the smaller negative tail of the faster hold path no longer offsets the bit cell tail, and it widens the track band by 30 to 42 %, which raises sh_noise by 22 to 26 %. It also draws 0.20 mA more at ss_hot and 0.34 mA more at ff_cold. A by-hand deck with the trial sizes at ss_hot separates the parts. With the bit cell input held at its operating voltage by an ideal source, the S/H's own error is -163 nA at 20 ns and -60 nA at 22 ns and decays with a time constant of 2 ns. At 430 ns g5 minus g7 is still 0.30 mV from its final value and h1 minus h2 lags by a further 0.19 mV, so the loop and not the hold path then sets the figure. The loop crosses over at 86 to 98 MHz at ss_hot against 175 to 184 MHz at ff_cold, where the margin is the limit.
+   The floor at ss_hot is therefore the loop crossover at ss_hot for the margin at ff_cold. A faster hold path alone does not reach 20 ns there and costs noise at every corner. Reaching it needs a crossover that moves less over the corners, for example a bias that holds the gm of the loop more nearly constant (bias_gen delivers 8.60 uA at ss_hot and 12.03 uA at ff_cold). Attempt 6 tried that on the loop amplifier.
+
+Acquisition, attempt 6
+   The nb line of sh_core biases the loop amplifier tail MBT and the four follower sinks MS9 to MS12 together. In an operating point of a by-hand copy of sh_loop (extracted sh_core, 2026-12-22) its diode MN1 carries 10.18 uA at tt, 8.86 uA at ss_cold, 8.71 uA at ss_hot and 12.22 uA at ff_cold, and the amplifier gain gm times RB reads 7.6, 8.0, 6.6 and 8.6. A constant-gm cell on rppd would hold that gain nearly constant, so the estimate fed the nb pin of sh_core from an ideal current into a 22/2 um diode of its own, while the rest of sh_bias stayed on its own nb. The currents follow a beta multiplier simulated alone at each corner (22/2 um diode, four times that device over 15.6 um of rppd, 20/2 um PMOS mirror), which gives 9.58, 7.52, 9.50 and 10.16 uA. Scaled to today's current at tt this is 10.18, 7.99, 10.10 and 10.80 uA (10.78 uA in the ff_cold loop run). The same cell in strong inversion (4/2 um) raises ss_hot against tt by only 4 % more and lowers ss_cold by 3 % more.
+
+   ==============================================  ========  ========  ========  ========
+   Figure (by-hand copies, extracted sh_core)      tt        ss_cold   ss_hot    ff_cold
+   ==============================================  ========  ========  ========  ========
+   sh_loop.phase_margin_deg, today                 75.58     75.83     82.26     67.98
+   sh_loop.phase_margin_deg, constant gm           75.62     75.89     82.69     68.34
+   sh_loop crossover in track, today, MHz          126-137   131-144   86-98     175-184
+   sh_loop crossover in track, constant gm, MHz    126-137   122-136   94-107    164-173
+   sh_acq.acquisition_ns, today                    18.401    19.896    22.812    16.547
+   sh_acq.acquisition_ns, constant gm              18.328    20.908    22.448    15.891
+   ==============================================  ========  ========  ========  ========
+
+   The constant-gm law gains 0.36 ns at ss_hot and loses ss_cold, so the cell was not built and sh_bias is unchanged. At ss_cold the bench is met only near today's current, because 7.99 uA reads 20.908 ns and 10 uA reads 23.087 ns, where the output overshoots to +30 nA (by-hand copies of sh_acq, ss_cold, 2026-12-22).
+   The phase margin at ff_cold does not limit this lever. It reads 68.34, 67.98 and 67.92 deg at 10.78, 12.22 and 14 uA (by-hand copies of sh_loop, ff_cold). The limit is the headroom of the amplifier cascodes at 3.0 V. In the operating point at ss_hot, MB21C has 0.623, 0.495, 0.458, 0.358 and 0.268 V across it at 8.71, 11.25, 12, 14 and 16 uA, against a saturation voltage of 0.197 to 0.236 V, and b1 minus b2 swings by about 0.3 V at full scale. The hold nodes move down with the larger drop across RB1 and RB2 (g5 from 1.371 to 1.209 V at 11.25 uA).
+   A sweep of the nb current at ss_hot gives the floor of this lever. The error is read 20.0 ns after the track edge (428.5 ns), once with bit cell 1 as the load and once with the bit cell input held at its long-phase voltage of 1.50673 V by an ideal source (by-hand copies of sh_acq, ss_hot, extracted sh_core, 2026-12-22).
+
+   ===========  ===============  ======================  =========================
+   nb, uA       acquisition_ns   error at 20 ns, nA      error, input held, nA
+   ===========  ===============  ======================  =========================
+   8.71         22.812           -351                    -529
+   10.10        22.448           -188                    -366
+   10.50        22.044           -156
+   11.00        21.600           -122                    -299
+   11.25        21.404           -108
+   11.50        22.812           -95
+   12.00        22.812           -75                     -254
+   13.00        22.812           -54
+   ===========  ===============  ======================  =========================
+
+   From 11.5 uA on the output crosses zero near 430 ns and leaves the band at +20 nA before the hold edge, so the best figure is 21.404 ns at 11.25 uA. The two columns differ by the bit cell tail. At 12 uA the bit cell input sits 13.5 mV above its final value at 428 ns and relaxes with a time constant of about 3.5 ns, and the difference between the two runs is +178 nA at 428.5 ns and +90 nA at 431.2 ns, which gives about 55 fF on the S/H side of the ammeter. With the input held, the S/H's own error at 20 ns is still -254 nA at 12 uA and decays with about 2.0 ns.
+   No law for the nb current reaches 20 ns at ss_hot. At every current of the sweep the output still moves by at least 89 nA between 428.5 ns and the hold edge, more than the 40 nA width of the band. The bit cell part alone moves by about 90 nA over the last 2.8 ns of the window, so the S/H can meet the row there only while its own tail happens to cancel that drift. Attempt 7 shows that the bit cell tail has the opposite sign to the S/H's own tail, so the row first needs a shorter S/H tail. Without the 20 fF of the bench wire the S/H side would still carry about 120 nA at 428.5 ns.
+
+Acquisition, attempt 7
+   A by-hand copy of sh_acq at ss_hot that also saves the mirror2x nodes was read from 416 ns to the hold edge (extracted sh_core, schematic mirror2x, 2026-12-22). It reads 22.812 ns like the bench. At 428.5 ns, 20 ns after the track edge, the bit cell input sits 13.2 mV above its long-phase value of 1.50673 V, the amplifier output h 18.4 mV above its own, and the top plate of Cc 31.3 mV. From 428 to 431 ns they relax with time constants of 3.9, 3.3 and 3.6 ns. Nothing slews. The bit cell input swings by -90 and +60 mV about its final value, well inside the linear range of the amplifier pair at 0.31 V of overdrive, and h stays between 0.48 and 0.70 V. d is within 3 mV of its final value from 426 ns on while vbc is still 45 mV low, so the mirror diode does not set the tail.
+   The tail is the input loop at the level where the row is judged. With S/H1 delivering +20 uA, MPcg carries 71.4 uA with 0.207 V across it against a saturation voltage of 0.302 V, because d sits at 1.30 V. It runs in triode (gm 272 uS, gds 135 uS, operating point of a by-hand copy of mirror_loop at ss_hot), so only about two thirds of a step at its gate reaches the input. The loop gain is 23.5 at low frequency and crosses unity at 55.5 MHz at this level (mirror_loop_-20u, ss_hot, 2026-12-22), against 96.7 and 105.2 MHz at the other two levels. Cc integrates the amplifier current, and the closed loop at this level has a time constant of at least 1/(2 pi 55.5 MHz) = 2.9 ns, close to the 3.3 to 3.9 ns that were read. Cc at 6.4 x 6.4 um in place of 9 x 9 um shortened the relaxation to 2.4 ns and left the input 3.9 mV high at 428.5 ns, which confirms the cause. MPcg at 40 um (ng=2) left it 8.9 mV high.
+   A faster input loop does not help the row, because the bit cell tail has the opposite sign to the S/H's own tail and partly cancels it. The S/H's own output was read with an ideal source holding the bit cell input at 1.50673 V in place of bit cell 1 (by-hand copies of sh_acq, extracted sh_core, 2026-12-22). These runs cannot use the post script of the bench, because no dac switches, so their settling time was read with the same judged window and 20 nA band, a reading that gives the bench figures within 0.02 ns on the unmodified runs. At ss_hot the own error is -531 nA at 428.5 ns and -175 nA 0.1 ns before the hold edge, with a time constant of 2.4 ns. With the input held at 1.45 or 1.55 V instead it moves by less than 0.3 nA.
+
+   ==================================================  ========  ========  ========  ========
+   Figure (sh_acq, extracted sh_core, 2026-12-22)      tt        ss_cold   ss_hot    ff_cold
+   ==================================================  ========  ========  ========  ========
+   acquisition_ns, mirror2x as committed               18.401    19.896    22.812    16.547
+   acquisition_ns, bit cell input held ideal           20.14     22.26     no        15.34
+   acquisition_ns, Cc 6.4 x 6.4 um                     20.009    22.023    22.812    15.158
+   error 20 ns after the track edge, committed, nA     5.3       -16.5     -360.0    8.8
+   same, bit cell input held ideal, nA                 -22.9     -98.5     -539.9    6.2
+   same, Cc 6.4 x 6.4 um, nA                           -20.2     -85.0     -461.9    6.1
+   error 0.1 ns before the hold edge, committed, nA    10.1      19.5      -76.3     7.4
+   same, bit cell input held ideal, nA                 3.8       -7.9      -175.3    8.9
+   same, Cc 6.4 x 6.4 um, nA                           3.8       -6.6      -142.0    7.2
+   ==================================================  ========  ========  ========  ========
+
+   "no" means not settled before the hold edge (22.80 ns, the length of the phase). The committed figures at ss_hot come from the bench itself and the others from by-hand copies of its deck at each corner, read by its post script except for the held input. mirror_loop.phase_margin_deg reads 52.23 deg at ff_cold with Cc at 6.4 x 6.4 um (by-hand copy of mirror_loop, 2026-12-22), against 75.29 deg today.
+   20 ns into track the bit cell tail adds about +180 nA at ss_hot, +82 nA at ss_cold and +28 nA at tt, and tt and ss_cold meet the row only with it. A faster input loop removes most of that and loses tt and ss_cold, while ss_hot stays unsettled. mirror2x is therefore unchanged.
+   The floor at ss_hot is the S/H's own tail, which is still 175 nA off at the hold edge with an ideal bit cell input. A bit cell could meet the row there only through a slope of the bit cell input that happens to cancel it, about -9.6 mV/ns at 428.5 ns and -3.1 mV/ns at the hold edge through the 55 fF on the S/H side of the ammeter, and such a cancellation would not hold over the corners. The row at ss_hot needs a shorter S/H tail first. Once the S/H settles within the band on its own, a faster input loop becomes useful, and then MPcg should be brought out of triode at ss_hot rather than the amplifier made faster, because the margin at ff_cold is the limit.
+
 Drawn S/H core
    The first LVS run counted one cap_cmim, one NMOS and one PMOS more in the schematic than in the layout, because the schematic had gained the hold stand-in MHN, MHP and CXH. They were added to the rows, and LVS matched 58 devices and 17 ports once the estimated wire loads left the schematic (2026-12-22).
    With one tap column at the start of each well group, KLayout's deck reported NW.e1 and LU.a, LU.b (active more than 20 um from a tie) on the 30-finger tails and the 12- and 15-finger sinks. Every well group now sits in a closed tap ring with 0.7 um of NWell around it, and DRC is clean.
@@ -197,8 +300,25 @@ Residue off by up to 17 % after a metastable start
    The first-stage decks now start every latch decided with .ic, and the code was chosen again at tt (+9, from +6 chosen on the broken bench). The trim bench reads -0.0757 % at tt, and the gain bench -0.1883 % at ss_hot, +0.2244 % at ss_cold and -0.1157 % at ff_cold (extracted sh_core and dac, 2026-12-22). The adc bench starts from a supply ramp and needs no .ic.
 
 Latency marker one code low at ss_cold
-   With noise attempt 3 in the S/H and without CF in the transconductor, the whole circuit reads every code of the ramp in order at ss_cold, but the marker sample reads 6 where 7 is due, and 7 from the next sample on (adc, ss_cold, drawn sh_core and dac, 2026-12-22; marker codes 0 0 0 6 7 7 7). At tt the same bench reads faults = 0. The marker is a step of about 2.9 FS at ss_cold, held through the hold phase and acquired in one track phase, which is the case that sh_acq shows unsettled at the slow corners (23.2 to 23.4 ns, the phase length). The cause is inferred from these two benches and was not proven by reading the held value of S/H1 in the adc run. The first-cut S/H, with its wider track band, passed the same marker at every corner. This is open, together with the acquisition row.
-   With acquisition attempt 4, which brought sh_acq at ss_cold from 23.4 to 20.4 ns, the marker codes at ss_cold are unchanged (adc, ss_cold, code +9, drawn sh_core and dac, 2026-12-22). A by-hand copy of that run with 0 V ammeters at the three stage inputs stopped at 3.01 us with timestep too small at rst_n, before the marker, so the held values were not read and the cause is still not established.
+   With noise attempt 3 in the S/H and without CF in the transconductor, the whole circuit read every ramp code in order at ss_cold, but the marker sample read 6 where 7 is due (adc, ss_cold, drawn sh_core and dac, 2026-12-22, marker codes 0 0 0 6 7 7 7). tt, ss_hot and ff_cold read faults = 0.
+   A by-hand copy of that run, identical up to 3.36 us and saving node voltages only, gave the same codes. The marker edge comes at 3161 ns while S/H1 holds, and S/H1 tracks it from 3183.1 to 3206.5 ns. Before the edge the follower M8 was cut off. Its gate sat at 0.17 V and was still falling, below fb at 0.38 V, so the op-amp output had run towards the rail. After the edge the op-amp output rose at about 46 V/us, M8 conducted again only from about 3178 ns, and fb reached 1.317 V at the hold edge of S/H1, against 1.625 V when settled. By the static transfer of vi that is 13.0 uA of the 25.6 uA due. Both 1.5-bit stages chose their top segment and the last comparator decided 0, which places the held current between 10.8 and 13.1 uA (code 6 with the 17.47 uA DAC unit of ss_cold). The next sample found vi settled and read 7. S/H1 held what vi delivered, and the residues were not the cause.
+   M8 was cut off because the fb sink M9 ran out of current. The lowest input of the bench (0.375 V, 0.625 V below vcm) asks 25.9 uA through rsil at ss_cold, and the sink, three units of ib_vi, carries at most 26.5 uA there. A DC sweep of vi alone into 1.4 V clips at 26.47 uA below vin = 0.36 V. The fall from the top of the ramp (1.25 V in 10 ns) pulls nbias down by 24 mV through the gate-drain capacitance of M9, and nbias recovers over hundreds of nanoseconds. Through the three low samples the sink ran about 1 uA below its DC value, at 25.5 uA by the drop across rsil, less than the input asked.
+   vi alone at ss_cold, fed with the last 300 ns of the bench input and loaded by 1.45 V, shows the same. M8 is cut off before the edge (gate at 0.136 V, fb at 0.382 V), and 45.5 ns after the edge, where S/H1 ends its track phase, the output is 13.30 uA against 26.25 uA settled. The same step started from the DC point at 0.375 V, with the gate at 1.075 V, reaches 28.06 uA at 45.5 ns and settles within 36 ns (by-hand decks, ss_cold, schematic, 2026-12-22).
+   M9 and the output sink M15 now take four units of their bias in place of three (M9 at 320/8 um over R6 of 8 um width, M15 at 16/8 um over 95.25 um of R9). The sink then carries 35.3 uA at ss_cold and 49.0 uA at ff_cold, against 26.5 and 36.7 uA before, and the gain is unchanged (41.14 against 41.10 uA/V at ss_cold). The top of the linear range at ss_cold, taken 0.2 uA from the straight line, moves from 1.750 to 1.700 V, still above the ramp top of 1.625 V. The vi-alone sequence deck now keeps M8 on (gate at 1.158 V before the edge) and reads 27.58 uA at 45.5 ns (DC sweeps and sequence deck, by hand, schematic, 2026-12-22).
+
+   ==================================  ========  ========  ========  ========
+   Figure (schematic vi_out)           tt        ss_cold   ss_hot    ff_cold
+   ==================================  ========  ========  ========  ========
+   vi_loop.phase_margin_deg, before    93.14     95.05     94.03     68.93
+   vi_loop.phase_margin_deg, after     97.83     101.39    98.19     63.77
+   vi_noise.input_na, before           32.68     28.59     26.17     41.71
+   vi_noise.input_na, after            36.31     31.67     29.17     46.41
+   ==================================  ========  ========  ========  ========
+
+   The "before" figures come from by-hand copies of the same runs with the three-unit sinks put back (2026-12-22). At ff_cold the margin falls by 5.2 deg, because the follower runs at more current and the loop crosses at 163.8 MHz instead of 153.3 MHz at the top input. vi_noise rises by about 11 % at every corner, since the two sinks and the output mirror carry a third more standing current. R8, M9, M13, M11 and M15 lead the listing, whose per-source entries add to the total. The budget of 8 nA was out of reach before.
+   adc reads faults = 0 with the four-unit sinks at ss_cold and tt (marker codes 0 0 0 7 7 7 7 at both, 2026-12-22). The same by-hand deck as above, with the S/H netlists of the failing run and only the sinks changed, also reads faults = 0 at ss_cold, and with the three-unit sinks on the later S/H netlists the marker still reads 6, so the mend is in vi alone. With four units the lower ramp transitions at ss_cold come one sample earlier (first code 1 at ramp sample 8 against 9), while the upper ones stay. The cause was not established.
+   At ss_hot and ff_cold the runs with the four-unit sinks stopped with timestep too small at rst_n, at 3.36 us and 0.53 us (adc, S/H netlists of the later acquisition work, 2026-12-22). On the same netlists the three-unit vi completed at ff_cold with faults = 0, and so did the four-unit vi on the S/H netlists of the failing run (by-hand copies, 2026-12-22). At the ff_cold stop rst_n sat at 0.61 uV, near vntol, and the step failed at a falling clock edge during bias start-up. With the reset fed through 50 ohm in place of 1 kOhm the ff_cold deck completed with faults = 0, while the ss_hot deck stopped at the same 3.36 us, now at node clk, just before a rising clock edge. The three-unit vi was not run at ss_hot on these netlists. Both stops are open.
+   Two slow effects in vi remain open. The kick of nbias leaves a tail in the output. After the 1.25 V fall the vi-alone deck reads 31.5 uA at 20 ns and is still 1.5 uA from its DC value 145 ns later (ss_cold, four-unit sinks). The bias lines of vi also start slowly, because CG charges through R11 and the gate of M9 through the nbias diode. After a 10 ns supply ramp, with the input held at 0.7 V and the other outputs of bias_gen unloaded, vi alone at ss_cold is 3.0 uA from its final output at 2.0 us and 0.18 uA at 3.5 us with three-unit sinks, and 4.1 and 0.26 uA with four. In the whole circuit nbias is within 3 mV of its final value from 1.5 us on, and nsinkf was not saved there.
 
 S/H input node moves with the residue
    In the same gain deck, node x of S/H2 moved from 1.3765 V to 1.5976 V for residues of -18.8 to +16.5 uA, about 6.3 kOhm (ss_hot, schematic, 2026-12-22), against the 50 mV that the plan allows on a signal terminal. The loop amplifier of noise attempt 3 (8/1 um pair with RB1, RB2 as loads) has less gain than the earlier 100/0.5 um pair with helper sources. It did not cost gain in the first stage, and it is open.
@@ -212,9 +332,36 @@ Recovery bench levels from a stale table
 Overrange residue error comes from the DAC and S/H1
    With the 60 uA offsets of the entry "Input offset of 60 uA" the bench reads overrange_na = 140.6 nA at tt, 159.4 nA at ss_cold, 177.1 nA at ss_hot and 93.5 nA at ff_cold, and threshold_na the same (recovery, schematic mirror2x with the drawn sh_core and dac, 2026-12-22). The first sample after +40 uA sets both figures at every corner, so the mirror cut-off was not the cause. The samples after the full-scale steps read 36.7 to 55.2 nA after +20 uA and 9.3 to 20.4 nA after -20 uA. A by-hand copy of the sequence at tt, with an ammeter between S/H1 and mirror2x, read the residue 124 nA above its repeat at 24 ns into phi1 and still falling by about 20 nA/ns. In that sample mirror2x nodes d and gate agreed with the repeat within 0.1 mV. The S/H1 output was 18 nA short of its value in the repeat (4.7044 against 4.7228 uA), which gives 37 nA at the residue, so S/H1 had not acquired the step from -38.4 uA within its track phase. The remaining 87 nA is put down to the DAC, from its node voltages and not from a measured current. Both units switch after the overrange, and their drains xlo and xhi rose by 42 mV and decayed with a time constant of about 7 ns (2.4736 V at 10 ns and 2.4490 V at 24 ns, against 2.4454 V in the repeat), while vbp moved by 1.6 mV (by-hand sequence deck, tt, schematic mirror2x with 60 uA offsets before the resistor correction, drawn sh_core and dac, 2026-12-22). Both rows stay open, and the next step is in the DAC, whose unit drains must settle faster after a switch of both units.
 
+DAC share of the overrange error
+   With the DAC of block 1 replaced by two ideal 20.07 uA sources steered by the same switch gates, the sample after +40 uA (at -5.00 uA) read 35.3 nA from its repeat at tt, against 131.3 nA (at -4.87 uA) with the extracted DAC (by-hand copies of the recovery sequence on the netlists of the CI run, tt, 2026-12-22). The DC sweep found no operating point with the ideal sources, so that run kept the default levels. The DAC therefore gives about 96 nA of the error at tt, and the rest is of the size that S/H1 leaves unsettled (entry "Overrange residue error comes from the DAC and S/H1").
+   The DAC alone (extracted dac with bias_gen, iout held at vdda/2 - 0.15 V through a 0 V ammeter, dump at vssa, decisions 1, 2, 0 and 0 as in the sequence) gives 37.1 nA at tt and 46.0 nA at ss_hot between the first and the second sample after both units switch (by-hand deck, 2026-12-22). When both unit drains slo and shi jump from the dump at 0 V to iout, they kick the cascode gate line ibias by 53.6 mV at tt (46.8 mV at ss_hot) through the gate-drain capacitance of the 16/1 um cascodes and the slo-ibias and shi-ibias wiring (4.6 and 3.9 fF). The cascode sources xlo and xhi follow the gate (38 mV at tt) and both decay with a time constant of about 7 ns, and the unit currents carry the discharge of xlo and xhi. A slower part, about -18 nA at tt, comes from vbp and recovers over several hundred nanoseconds, and it mostly cancels between the two samples. With 2 pF from ibias to vdda the same deck reads 25.7 nA at tt and 16.9 nA at ss_hot, and with 10 pF 3.9 and 2.4 nA, the kick falling to about 1 mV.
+   In the first stage, 10 pF from the DAC bias node of block 1 (ib_dac1_block) to vdda brought the sample after +40 uA from 131.3 to 40.1 nA at tt and from 168.9 to 44.8 nA at ss_hot, and the samples after the full-scale steps from 47.5 to 10.7 nA and from 56.7 to 6.4 nA (by-hand copies of the recovery deck on the netlists of the CI run, 2026-12-22). The sample after -40 uA, where both drains fall to the dump, read 23.7 and 49.7 nA without the capacitor and 22.9 and 48.9 nA with it. The kick of the cascode gate line therefore accounts for about 90 nA at tt and 124 nA at ss_hot, more than the DAC alone shows with iout held fixed.
+   The DAC was not changed. 10 pF is about 80 by 80 um of MIM, and a capacitor to vdda would hold ibias near vdda at power-up, while bias_gen pulls it down by about 2 V with 10 uA, against the 2 us that bias_startup allows. On the DAC alone the same 10 pF to vssa reads the same 3.9 and 2.4 nA. A capacitor to vssa, its start-up, and a dump node held near the iout voltage so that the drains do not swing (the dump pin is tied to vssa in the bit cell) were not tried in the first stage. overrange_recovery and threshold_settling stay open.
+
+DAC gate line decoupled, not kept
+   80 x 80 um of MIM (about 10 pF) from the DAC's cascode gate line ibias_dac to vssa, in the bit cell outside the drawn dac, brought the recovery bench to 37.91 nA at tt and 58.85 nA at ss_hot, against 112.32 nA at tt without it (recovery, extracted sh_core and dac, sh_bias with the separate vref divider, 2026-12-22). The worst sample was then the one after -40 uA, whose error the capacitor did not change.
+   The gate line has about 70 kOhm behind it (Rcas and the reference diode), so the capacitor slows the DAC's power-up. After a 10 ns supply ramp the unit current read 25.0 uA at 1 us, 22.1 uA at 2 us and 20.9 uA at 3 us against 20.07 uA at tt, where without the capacitor it read 12.2, 19.6 and 20.0 uA (by-hand power-up deck of bias_gen and the dac with the loads of the unit bench, tt, 2026-12-22). The whole circuit then read code 2 for the first 11 ramp samples at tt and code 2 or 3 for the first 12 at ss_hot, and at ss_cold the first codes came out of order (adc, tt, ss_cold and ss_hot, 2026-12-22, faults 2, 1 and 2). The same run at tt without the capacitor reads faults = 0, and with 40 x 40 um (about 2.4 pF) also faults = 0 but with the first code 1 two samples early (by-hand copies of the adc run, tt, 2026-12-22). The capacitor was taken out. A cascode gate line of low impedance in the drawn dac, which removes the kick without slowing the start, is the next step for both recovery rows.
+
 Trim code after the faster S/H loop
    With the loop amplifier of acquisition attempt 4 and the 60 uA offsets of mirror2x, the first-stage gain rose by about 0.2 %, and code +9 read +0.147 % at tt and +0.396 % at ss_cold, over the 0.3 % of gain_trimmed (gain, extracted sh_core, 2026-12-22). The S/H loop now has twice the gain, so less of the S/H's own gain error is left for the trim. Code +8 reads -0.038 % at tt, +0.203 % at ss_cold, +0.006 % at ss_hot and -0.031 % at ff_cold on the same bench, and is committed.
-   The trim bench then stopped at code +7, whose transient operating point failed (gmin and source stepping, then timestep too small at clk), while a plain op at code +7 converged to the same x as at +8 within 0.1 mV (by-hand decks from the trim run, tt, 2026-12-22). The transient operating point holds the latches at their .ic values, and .nodeset in their place failed at +8 as well. With optran (1 ns steps for 2 us, after gmin and source stepping have failed) the point at +7 converged with x 1.1 mV from the plain op, but the trim bench then read +0.347 % at +7 against -0.038 % at +8 and +0.147 % at +9 (trim, tt, 2026-12-22). The gain must fall with the code, so the point that optran left was not the circuit's operating point, and optran was not kept. trim_best stays open until the first-stage decks find their point at every code.
+   The trim bench then stopped at code +7, whose transient operating point failed (gmin and source stepping, then timestep too small at clk), while a plain op at code +7 converged to the same x as at +8 within 0.1 mV (by-hand decks from the trim run, tt, 2026-12-22). The transient operating point holds the latches at their .ic values, and .nodeset in their place failed at +8 as well. With optran (1 ns steps for 2 us, after gmin and source stepping have failed) the point at +7 converged with x 1.1 mV from the plain op, but the trim bench then read +0.347 % at +7 against -0.038 % at +8 and +0.147 % at +9 (trim, tt, 2026-12-22). The gain rises with the code, so that point was doubted, and optran was not kept.
+   A DC copy of the mm_stage deck without mismatch, with the trim bits driven to codes +6 to +10, reads a static first-stage gain error of +0.948, +1.128, +1.307, +1.486 and +1.664 % (tt, drawn sh_core and dac as in the sign-off run, 2026-12-22). The static law steps by 0.179 % a code and is monotonic through the carry from +7 to +8, so the +0.347 % that the optran point gave at +7 was not the circuit's. With the separate vref divider of acquisition attempt 5 in sh_bias, the transient operating point at code +7 converges, and the trim bench reads -0.0336 % at +8, -0.2187 % at +7 and +0.1515 % at +9, so neither neighbour is better (trim, tt, extracted sh_core, 2026-12-22). Nothing in the deck was changed for that, so the point at +7 was found on a new path to the operating point, and the same failure can come back with another circuit change.
+
+Gain and threshold mismatch by contributor
+   mm_stage reads a gain sigma of 1.96 % and threshold sigmas of 2.18 and 2.30 uA (tt, 30 samples, drawn sh_core and dac, 2026-12-22). Copies of its 30 decks with the same seeds, run with the mismatch of one group of devices switched off (the kit's mm_ok=0 on those instances, or the typical model section in place of the mismatch section), split the figures as below (tt, 2026-12-22).
+
+   ================================================  ==========  ===========  ===========
+   Mismatch left on                                  gain sigma  upper sigma  lower sigma
+   ================================================  ==========  ===========  ===========
+   every device (mm_stage)                           1.96 %      2.18 uA      2.30 uA
+   MOS only                                          1.61 %      1.63 uA      1.57 uA
+   resistors only                                    0.39 %      0.62 uA      0.78 uA
+   MOS, without MM5 and MM7 of the S/H               0.92 %      1.56 uA      1.63 uA
+   MOS, without every S/H device                     0.90 %      1.04 uA      1.02 uA
+   ================================================  ==========  ===========  ===========
+
+   The converter mirror MM5, MM7 (5/0.5 um, 2.5 um2 each) gives about 1.3 % of gain sigma, nearly all of the S/H's share. Its ratio error scales the differential current that the loop forces through the pair. The bit cell's MOS give 0.9 %, of which mirror2x alone gives 0.72 % (mirror_mm). For the thresholds the S/H's MOS give about 1.2 uA, the bit cell's MOS 1.0 uA and the resistors 0.6 to 0.8 uA.
+   The first-stage budget of 0.6 % is below the bit cell's share alone. Four times the area in MM5 and MM7 would halve their part, but it puts four times the gate capacitance on y7, a node inside the track loop, whose crossover already sets acquisition. That step was not tried. Larger mirror2x units slowed node d past the window (entries "Large mirror units slowed node d" and "Large mirror units on the decided decks"). The rows stay open. A start-up calibration of the stage gain, which the plan leaves for after the specification, is the lever that does not cost speed.
 
 Benches
 -------
@@ -225,3 +372,10 @@ Trim codes lost between runs
 Narrow mirror unit stops the second gain run
    With the planted fault mirror_unit_width (one output unit of mirror2x 5 % narrower) on the 60 uA mirror2x, a by-hand copy of the gain deck at tt converges for the committed code and reads gain_trimmed at -2.420 %, so the decided start lets the fault show. The second run at trim code 0 finds no operating point (gmin and source stepping fail, then "timestep too small"), which voids the run. The same circuit with code 0 from a fresh start fails the same way, while a reset alone does not. A .nodeset of held, d and gate in both blocks let the faulty circuit converge at code 0 from a fresh start, but in the whole gain deck the second run still failed for the faulty circuit and now failed for the fault-free one as well (its first run read -0.0651 %, as without the .nodeset), so the deck keeps no .nodeset. The fault is therefore still not caught by a figure.
    With code +8 the sign-off run caught the fault at every corner, reading gain_trimmed at -2.08 to -2.40 % (faults check of the sign-off run, 2026-12-22), so both runs of the gain deck found their operating point there.
+
+Recovery bench runtime
+   The recovery bench took about 16 minutes a corner on its own and about 20 minutes in the CI run, because six bisection transients of 335 ns located the two thresholds before the sequence of 735 ns. The search also printed its .meas values (search_lo1, search_hi1, search_half) as figures without a row.
+   A DC sweep of the same deck with the clock input at 0 V (S/H1 tracking, strobe low) finds where the first inverter of each comparator switches, within about 8 nA. It places the thresholds at -4.672 and 5.136 uA at tt, -4.153 and 4.411 uA at ss_cold, -4.192 and 4.301 uA at ss_hot and -5.314 and 6.310 uA at ff_cold (by-hand DC sweeps on the netlists of the CI run, 2026-12-22). The brackets of the bisection in the CI run put the clocked thresholds from 0.19 uA below to 0.05 uA above these points, and at ss_cold both lie 0.07 to 0.19 uA below. The latch state did not move the DC points. The clocked threshold also depends on the samples before it. At tt a level of 5.035 uA held for one sample after a 10 uA step decided 2, while 5.10 uA held for two samples decided 1, so a level is judged only by its repeat.
+   The deck now runs the DC sweeps (0.25 uA steps, then 10 nA steps over 0.4 uA around each switch) and one transient. After a full-scale step of each sign the first level of each threshold is held for two samples, at the lower DC point and 0.14 uA below the upper one, so that it falls inside the middle segment. The transient stops at 355 ns, reads the two repeats, and sets the levels after the overranges 0.2 uA further out. Only when a first level decides for the outer segment does the run go on by three samples per threshold (a full-scale step, a level 0.2 uA on the middle side and its repeat). The post reads the DC points from the sweep tables itself and fails unless each first level lies within 10 nA of its DC point, the repeats read decision 1 and the outer decision, their levels lie at most 0.2 uA apart, every sample is there and every latch has decided. The first point of each fine sweep is skipped, because at ss_hot the operating point found there sat on the wrong side of the switch. ngspice prints "doAnalyses: Too many iterations without convergence" at the stop, and the waveforms are continuous across it. The deck prints no figures of its own.
+   The step limit of 0.25 ns in place of 0.1 ns moved the overrange error at tt by 1.1 nA (131.74 against 130.65 nA, the old sequence) and saved no time, because the solver takes steps of about 0.05 ns around the clock edges anyway. trtol=20 cut the time points by 28 % and the run time by 2 %, and is not used.
+   On the netlists of the CI run the new bench reads overrange_na = 131.34 nA at tt, 147.18 nA at ss_cold, 168.90 nA at ss_hot and 92.19 nA at ff_cold, against 130.65, 153.91, 173.73 and 93.17 nA with the bisection (recovery, by-hand copies of the deck with the committed netlists, 2026-12-22). The first sample after +40 uA still sets both figures. The run took 4.8, 4.8, 5.1 and 5.7 minutes with two of these runs and about five other simulations sharing the machine, and no corner needed the extra samples. Through signoff sim at tt the whole bench took 5.3 minutes, 1.1 of them in the DC sweeps, whose three operating points need source stepping and about 10 s each.

@@ -40,11 +40,11 @@ test gain-short-run {a run that stops early fails} -body {
     stage::gain_error $path 3.3
 } -returnCodes error -match glob -result {*does not reach*}
 
-# recovery.sp traces from a first stage with thresholds at lower and upper
-# (s/h1 input), residue 2 x - step (d - 1) and decisions d = (x > lower) +
-# (x > upper). levels maps a sample to its input, errors a sample to an error
-# added to its residue, and decisions a sample to a forced decision.
-proc recovery_trace {path levels lower upper end {errors {}} {decisions {}} {step 20e-6} {drop {}}} {
+# recovery.sp traces from a first stage with clocked thresholds at lower and
+# upper (s/h1 input), residue 2 x - step (d - 1) and decisions d = (x > lower)
+# + (x > upper). levels maps a sample to its input, errors a sample to an
+# error added to its residue, and decisions a sample to a forced decision.
+proc recovery_trace {path levels lower upper {errors {}} {decisions {}} {step 20e-6} {drop {}} {end 630e-9}} {
     set lines {}
     set last [expr {int(round($end / 0.1e-9))}]
     for {set index 0} {$index <= $last} {incr index} {
@@ -72,31 +72,47 @@ proc recovery_trace {path levels lower upper end {errors {}} {decisions {}} {ste
     close $handle
 }
 
-# a run folder as recovery.sp leaves it: six bisection runs, then the
-# sequence around the middle of each bracket with near of 0.1 uA
-proc recovery_folder {name lower upper args} {
-    set folder [makeDirectory $name]
-    set bracket(lower) {-8e-6 -2e-6}
-    set bracket(upper) {2e-6 8e-6}
-    for {set run 1} {$run <= 6} {incr run} {
-        foreach side {lower upper} {
-            lassign $bracket($side) low high
-            set trial($side) [expr {($low + $high) / 2}]
-        }
-        recovery_trace [file join $folder search_$run.txt] \
-            [dict create 3 $trial(lower) 4 $trial(lower) 5 $trial(upper) 6 $trial(upper)] $lower $upper 335.5e-9
-        lassign $bracket(lower) low high
-        set bracket(lower) [expr {$trial(lower) > $lower ? [list $low $trial(lower)] : [list $trial(lower) $high]}]
-        lassign $bracket(upper) low high
-        set bracket(upper) [expr {$trial(upper) > $upper ? [list $low $trial(upper)] : [list $trial(upper) $high]}]
+# a dc sweep of a first inverter that switches within a few nA at point
+proc dc_table {path point} {
+    set lines {}
+    for {set index 0} {$index <= 40} {incr index} {
+        set x [expr {$point - 0.2e-6 + $index * 10e-9 + 5e-9}]
+        lappend lines "$x [expr {3.3 / (1 + exp(-($x - $point) / 1e-9))}]"
     }
-    set edge_lo [expr {([lindex $bracket(lower) 0] + [lindex $bracket(lower) 1]) / 2}]
-    set edge_hi [expr {([lindex $bracket(upper) 0] + [lindex $bracket(upper) 1]) / 2}]
-    set near 0.1e-6
-    set levels [dict create 3 40e-6 4 [expr {$edge_lo - $near}] 5 [expr {$edge_lo - $near}] 6 -40e-6 \
-        7 [expr {$edge_hi + $near}] 8 [expr {$edge_hi + $near}] 9 20e-6 10 [expr {$edge_lo + $near}] \
-        11 [expr {$edge_lo + $near}] 12 -20e-6 13 [expr {$edge_hi - $near}] 14 [expr {$edge_hi - $near}]]
-    recovery_trace [file join $folder recovery.txt] $levels $lower $upper 735.5e-9 {*}$args
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# sequence levels as recovery.sp sets them, the first at the lower dc point
+# and 0.14 uA below the upper one, and the end of the run
+proc recovery_levels {dc_lower dc_upper lower upper} {
+    set first_lo $dc_lower
+    set first_hi [expr {$dc_upper - 0.14e-6}]
+    set outer_lo [expr {$first_lo > $lower ? $first_lo - 0.2e-6 : $first_lo}]
+    set outer_hi [expr {$first_hi < $upper ? $first_hi + 0.2e-6 : $first_hi}]
+    set levels [dict create 1 20e-6 2 $first_lo 3 $first_lo 4 -20e-6 5 $first_hi 6 $first_hi \
+        7 40e-6 8 $outer_lo 9 $outer_lo 10 -40e-6 11 $outer_hi 12 $outer_hi \
+        13 20e-6 14 [expr {$first_lo + 0.2e-6}] 15 [expr {$first_lo + 0.2e-6}] \
+        16 -20e-6 17 [expr {$first_hi - 0.2e-6}] 18 [expr {$first_hi - 0.2e-6}]]
+    set end 630e-9
+    if {$first_lo <= $lower || $first_hi >= $upper} {
+        set end 780e-9
+    }
+    if {$first_hi >= $upper} {
+        set end 930e-9
+    }
+    list $levels $end
+}
+
+# a run folder as recovery.sp leaves it, with dc points at -4.67 and 5.14 uA
+# and clocked thresholds at lower and upper
+proc recovery_folder {name lower upper {errors {}} {decisions {}} {step 20e-6} {drop {}}} {
+    set folder [makeDirectory $name]
+    dc_table [file join $folder dc_lo.txt] -4.67e-6
+    dc_table [file join $folder dc_hi.txt] 5.14e-6
+    lassign [recovery_levels -4.67e-6 5.14e-6 $lower $upper] levels end
+    recovery_trace [file join $folder recovery.txt] $levels $lower $upper $errors $decisions $step $drop $end
     return $folder
 }
 
@@ -105,61 +121,76 @@ proc recovery_figures {folder} {
     list [format %.1f [dict get $result overrange_na]] [format %.1f [dict get $result threshold_na]]
 }
 
-test recovery-exact {repeats that agree read no error, and the thresholds are found} -body {
-    set folder [recovery_folder exact -4.47e-6 5.23e-6]
+test recovery-exact {repeats that agree read no error, and the levels bracket each threshold} -body {
+    set folder [recovery_folder exact -4.72e-6 5.12e-6]
     set result [stage::recovery $folder 3.3]
     list [recovery_figures $folder] [lrange [dict get $result lines] 0 1]
-} -result {{0.0 0.0} {{lower threshold between -4.531 and -4.437 uA at the s/h1 input, 6 trials} {upper threshold between 5.187 and 5.281 uA at the s/h1 input, 6 trials}}}
+} -result {{0.0 0.0} {{lower threshold between -4.870 and -4.670 uA at the s/h1 input, dc point -4.670 uA} {upper threshold between 5.000 and 5.200 uA at the s/h1 input, dc point 5.140 uA}}}
+
+test recovery-fallback {first levels outside the middle segment are tested after the overranges, and the late samples give the middle} -body {
+    set folder [recovery_folder fallback -4.60e-6 4.95e-6]
+    set result [stage::recovery $folder 3.3]
+    list [recovery_figures $folder] [lrange [dict get $result lines] 0 1]
+} -result {{0.0 0.0} {{lower threshold between -4.670 and -4.470 uA at the s/h1 input, dc point -4.670 uA} {upper threshold between 4.800 and 5.000 uA at the s/h1 input, dc point 5.140 uA}}}
 
 test recovery-late {errors of 30 nA after the overrange and -50 nA after the step read as such} -body {
-    recovery_figures [recovery_folder late -4.47e-6 5.23e-6 {7 30e-9 13 -50e-9}]
+    recovery_figures [recovery_folder late -4.72e-6 5.12e-6 {8 30e-9 5 -50e-9}]
 } -result {30.0 50.0}
 
 test recovery-late-step {an error after a full-scale step counts for the threshold row alone} -body {
-    recovery_figures [recovery_folder late_step -4.47e-6 5.23e-6 {10 -12e-9}]
+    recovery_figures [recovery_folder late_step -4.72e-6 5.12e-6 {2 -12e-9}]
 } -result {0.0 12.0}
 
+test recovery-late-fallback {errors in a late sample and in a first level outside the middle segment count} -body {
+    recovery_figures [recovery_folder late_fallback -4.60e-6 4.95e-6 {17 25e-9 2 15e-9}]
+} -result {0.0 25.0}
+
 test recovery-other-decision {a test sample that decides the other way, with its dac step, is right} -body {
-    recovery_figures [recovery_folder other -4.47e-6 5.23e-6 {} {4 1 13 2}]
+    recovery_figures [recovery_folder other -4.72e-6 5.12e-6 {} {8 1 5 2}]
 } -result {0.0 0.0}
 
 test recovery-other-decision-wrong {the other decision without its dac step is 20 uA off} -body {
-    recovery_figures [recovery_folder wrong -4.47e-6 5.23e-6 {4 -20e-6} {4 1}]
+    recovery_figures [recovery_folder wrong -4.72e-6 5.12e-6 {8 -20e-6} {8 1}]
 } -result {20000.0 20000.0}
 
 test recovery-step-sign {a dac that steps the wrong way fails} -body {
-    recovery_figures [recovery_folder sign -4.47e-6 5.23e-6 {} {} -20e-6]
+    recovery_figures [recovery_folder sign -4.72e-6 5.12e-6 {} {} -20e-6]
 } -returnCodes error -match glob -result {*dac step of -20.00 uA*}
 
-test recovery-out-of-bracket {a threshold outside the search range fails} -body {
-    recovery_figures [recovery_folder outside -8.5e-6 5.23e-6]
-} -returnCodes error -match glob -result {*lower threshold decided*}
+test recovery-far-threshold {a threshold further than 0.2 uA from the first level fails} -body {
+    recovery_figures [recovery_folder far -4.95e-6 5.12e-6]
+} -returnCodes error -match glob -result {*repeats around the lower threshold read decisions 1 and 1*}
 
-test recovery-not-straddled {repeats on one side of a threshold fail} -body {
-    recovery_figures [recovery_folder one_side -4.47e-6 5.23e-6 {} {11 0}]
-} -returnCodes error -match glob -result {*repeats around the lower threshold both read decision 0*}
-
-test recovery-far-level {a level further than 0.15 uA from its threshold fails} -body {
-    set folder [recovery_folder far -4.47e-6 5.23e-6]
-    recovery_trace [file join $folder recovery.txt] [dict create 3 40e-6 4 -4.7e-6 5 -4.7e-6 6 -40e-6 \
-        7 5.33e-6 8 5.33e-6 9 20e-6 10 -4.38e-6 11 -4.38e-6 12 -20e-6 13 5.13e-6 14 5.13e-6] -4.47e-6 5.23e-6 735.5e-9
+test recovery-off-dc {a first level away from the dc point fails} -body {
+    set folder [recovery_folder off_dc -4.72e-6 5.12e-6]
+    dc_table [file join $folder dc_hi.txt] 5.2e-6
     recovery_figures $folder
-} -returnCodes error -match glob -result {*sample 4 *not within 0.15 uA below the lower threshold*}
+} -returnCodes error -match glob -result {*sample 6 *not 5.060 uA from the dc point 5.200 uA of the upper threshold*}
+
+test recovery-outer-level {a level after the overrange that is not 0.2 uA from the first fails} -body {
+    set folder [recovery_folder outer -4.72e-6 5.12e-6]
+    lassign [recovery_levels -4.67e-6 5.14e-6 -4.72e-6 5.12e-6] levels end
+    dict set levels 8 -4.8e-6
+    dict set levels 9 -4.8e-6
+    recovery_trace [file join $folder recovery.txt] $levels -4.72e-6 5.12e-6 {} {} 20e-6 {} $end
+    recovery_figures $folder
+} -returnCodes error -match glob -result {*sample 9 * holds -4.800 uA, not -4.870 uA*}
 
 test recovery-no-overrange {a sequence without twice full scale fails} -body {
-    set folder [recovery_folder small -4.47e-6 5.23e-6]
-    recovery_trace [file join $folder recovery.txt] [dict create 3 20e-6 4 -4.58e-6 5 -4.58e-6 6 -40e-6 \
-        7 5.33e-6 8 5.33e-6 9 20e-6 10 -4.38e-6 11 -4.38e-6 12 -20e-6 13 5.13e-6 14 5.13e-6] -4.47e-6 5.23e-6 735.5e-9
+    set folder [recovery_folder small -4.72e-6 5.12e-6]
+    lassign [recovery_levels -4.67e-6 5.14e-6 -4.72e-6 5.12e-6] levels end
+    dict set levels 7 20e-6
+    recovery_trace [file join $folder recovery.txt] $levels -4.72e-6 5.12e-6 {} {} 20e-6 {} $end
     recovery_figures $folder
-} -returnCodes error -match glob -result {*sample 3 * holds 20.000 uA, not 40 uA*}
+} -returnCodes error -match glob -result {*sample 7 * holds 20.000 uA, not 40 uA*}
 
 test recovery-undecided {a comparator output between the rails fails} -body {
-    set folder [recovery_folder undecided -4.47e-6 5.23e-6]
+    set folder [recovery_folder undecided -4.72e-6 5.12e-6]
     set path [file join $folder recovery.txt]
     set handle [open $path r]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    set index [expr {int(round(($stage::first + 7 * $stage::period + 23e-9) / 0.1e-9))}]
+    set index [expr {int(round(($stage::first + 5 * $stage::period + 23e-9) / 0.1e-9))}]
     foreach row [list [expr {$index - 1}] $index [expr {$index + 1}]] {
         set fields [lindex $lines $row]
         lset fields 5 1.6
@@ -169,33 +200,58 @@ test recovery-undecided {a comparator output between the rails fails} -body {
     puts $handle [join $lines \n]
     close $handle
     recovery_figures $folder
-} -returnCodes error -match glob -result {*hi at 1.60 V in sample 7*not decided*}
+} -returnCodes error -match glob -result {*hi at 1.60 V in sample 5*not decided*}
 
 test recovery-short-run {a sequence that stops early fails} -body {
-    set folder [recovery_folder short -4.47e-6 5.23e-6]
-    recovery_trace [file join $folder recovery.txt] {3 40e-6} -4.47e-6 5.23e-6 600e-9
+    set folder [recovery_folder short -4.72e-6 5.12e-6]
+    recovery_trace [file join $folder recovery.txt] {1 20e-6} -4.72e-6 5.12e-6 {} {} 20e-6 {} 500e-9
     recovery_figures $folder
 } -returnCodes error -match glob -result {*does not reach*}
 
-test recovery-garbled {a short line fails} -body {
-    set folder [recovery_folder garbled -4.47e-6 5.23e-6]
-    recovery_trace [file join $folder recovery.txt] {3 40e-6} -4.47e-6 5.23e-6 735.5e-9 {} {} 20e-6 2000
+test recovery-no-fallback {a run that needs the late samples and ends without them fails} -body {
+    set folder [recovery_folder no_fallback -4.60e-6 5.12e-6]
+    lassign [recovery_levels -4.67e-6 5.14e-6 -4.60e-6 5.12e-6] levels end
+    recovery_trace [file join $folder recovery.txt] $levels -4.60e-6 5.12e-6 {} {} 20e-6 {} 630e-9
     recovery_figures $folder
+} -returnCodes error -match glob -result {*does not reach 678.5 ns*}
+
+test recovery-garbled {a short line fails} -body {
+    recovery_figures [recovery_folder garbled -4.72e-6 5.12e-6 {} {} 20e-6 2000]
 } -returnCodes error -match glob -result {*columns*}
 
-test recovery-no-search {a folder without search runs fails} -body {
-    set folder [makeDirectory no_search]
-    recovery_trace [file join $folder recovery.txt] {3 40e-6} -4.47e-6 5.23e-6 735.5e-9
+test recovery-no-dc {a folder without its dc sweep fails} -body {
+    set folder [recovery_folder no_dc -4.72e-6 5.12e-6]
+    file delete [file join $folder dc_lo.txt]
     recovery_figures $folder
-} -returnCodes error -match glob -result {*no search runs*}
+} -returnCodes error -match glob -result {*no data file*dc_lo.txt*}
 
-test bracket-known {trials give the bracket of each threshold} -body {
-    list [stage::bracket {-5e-6 0 -3e-6 1 -4e-6 1 -4.5e-6 0} lower] [stage::bracket {5e-6 1 6e-6 2 5.5e-6 2} upper]
-} -result {{-4.5e-6 -4e-6} {5e-6 5.5e-6}}
+test recovery-garbled-dc {a dc sweep with a word in place of a number fails} -body {
+    set folder [recovery_folder garbled_dc -4.72e-6 5.12e-6]
+    set handle [open [file join $folder dc_hi.txt] a]
+    puts $handle "5.3e-06 nan"
+    close $handle
+    recovery_figures $folder
+} -returnCodes error -match glob -result {*is not a number*}
 
-test bracket-disorder {trials that do not order by decision fail} -body {
-    stage::bracket {-5e-6 1 -4e-6 0} lower
-} -returnCodes error -match glob -result {*do not order*}
+test crossing-known {the dc point is read between the two points that straddle half the supply} -body {
+    set path [makeFile "-4.70e-6 0.0\n-4.69e-6 1.0\n-4.68e-6 2.0\n-4.67e-6 3.3" crossing.txt]
+    format %.4f [expr {[stage::crossing $path 3.3] * 1e6}]
+} -result {-4.6835}
+
+test crossing-first-row {the first row, a fresh operating point on the wrong side, is not read} -body {
+    set path [makeFile "-4.71e-6 3.3\n-4.70e-6 0.0\n-4.69e-6 1.0\n-4.68e-6 2.0\n-4.67e-6 3.3" first_row.txt]
+    format %.4f [expr {[stage::crossing $path 3.3] * 1e6}]
+} -result {-4.6835}
+
+test crossing-none {a sweep that stays below half the supply fails} -body {
+    set path [makeFile "-4.70e-6 0.0\n-4.69e-6 0.1\n-4.68e-6 0.2" flat.txt]
+    stage::crossing $path 3.3
+} -returnCodes error -match glob -result {*crosses half the supply 0 times*}
+
+test crossing-falling {a sweep that falls through half the supply fails} -body {
+    set path [makeFile "-4.70e-6 3.3\n-4.69e-6 3.0\n-4.68e-6 0.2" falling.txt]
+    stage::crossing $path 3.3
+} -returnCodes error -match glob -result {*falls through half the supply*}
 
 test sample-undecided {a latch output near half the supply fails} -body {
     stage::sample {0 1e-6} {0 0} {1.65 1.65} {0 0} 3 3.3 trace

@@ -5,10 +5,12 @@ namespace eval stage {
     variable first 5.5e-9
     # input levels of samples 3 to 10, as in gain_levels.spice
     variable levels {-18e-6 17e-6 -14e-6 13e-6 -9e-6 9e-6 -3e-6 3e-6}
-    # recovery.sp: bracket width that locates a threshold, and the most that a
-    # level next to a threshold may lie from it
-    variable resolution 0.1e-6
-    variable within 0.15e-6
+    # recovery.sp: first level against the dc point of each threshold, the
+    # distance to the level on its other side, and how far the deck may read
+    # a dc point from the post
+    variable probe {lower 0.0 upper -0.14e-6}
+    variable span 0.2e-6
+    variable agree 10e-9
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -100,8 +102,8 @@ proc stage::At {times values k path} {
     return [list $value $index]
 }
 
-# residue, decision and input level of samples 3 to 14 of a recovery.sp trace
-proc stage::recovery_samples {path vdd {samples {3 4 5 6 7 8 9 10 11 12 13 14}}} {
+# residue, decision and input level of given samples of a recovery.sp trace
+proc stage::recovery_samples {path vdd samples} {
     set rows [measure::read_table $path 8]
     set times [measure::column $rows 0]
     set residue [measure::column $rows 1]
@@ -116,104 +118,120 @@ proc stage::recovery_samples {path vdd {samples {3 4 5 6 7 8 9 10 11 12 13 14}}}
     return $result
 }
 
-# bracket of one threshold from trials given as level and decision. The
-# middle segment decides 1 and lies above the lower threshold and below the
-# upper one.
-proc stage::bracket {trials side} {
-    set inside {}
-    set outside {}
-    set outer {}
-    foreach {level decision} $trials {
-        if {$decision == 1} {
-            lappend inside $level
-        } else {
-            lappend outside $level
-            lappend outer $decision
+# input at which a comparator's first inverter crosses half the supply in a
+# dc sweep written by wrdata. The first row is the operating point found from
+# scratch and is skipped, because at ss_hot it sat on the other side of the
+# switch.
+proc stage::crossing {path vdd} {
+    set rows [lrange [measure::read_table $path 2] 1 end]
+    set inputs [measure::column $rows 0]
+    set outputs [measure::column $rows 1]
+    set half [expr {$vdd / 2.0}]
+    set found {}
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set x0 [lindex $inputs $i-1]
+        set x1 [lindex $inputs $i]
+        set y0 [lindex $outputs $i-1]
+        set y1 [lindex $outputs $i]
+        if {$x1 <= $x0} {
+            error "stage: $path does not rise in input at line [expr {$i + 1}]"
+        }
+        if {($y0 < $half) != ($y1 < $half)} {
+            lappend found [expr {$x0 + ($x1 - $x0) * ($half - $y0) / ($y1 - $y0)}]
         }
     }
-    if {![llength $inside] || ![llength $outside]} {
-        error "stage: every trial at the $side threshold decided [lindex $trials 1], so none lies on its other side"
+    if {[llength $found] != 1} {
+        error "stage: $path crosses half the supply [llength $found] times, not once"
     }
-    if {[llength [lsort -unique $outer]] > 1} {
-        error "stage: trials outside the $side threshold decided [join [lsort -unique $outer] { and }]"
+    if {[lindex $outputs 0] > $half} {
+        error "stage: $path falls through half the supply"
     }
-    if {$side eq "lower"} {
-        set low [tcl::mathfunc::max {*}$outside]
-        set high [tcl::mathfunc::min {*}$inside]
-    } else {
-        set low [tcl::mathfunc::max {*}$inside]
-        set high [tcl::mathfunc::min {*}$outside]
-    }
-    if {$low >= $high} {
-        error "stage: trials at the $side threshold do not order by decision"
-    }
-    return [list $low $high]
+    return [lindex $found 0]
 }
 
-# recovery.sp: the threshold search and the sequence in one run folder, each
-# test sample against its repeat in nA
+# recovery.sp: the dc points and the sequence in one run folder, each test
+# sample against its repeat in nA
 proc stage::recovery {folder vdd} {
-    variable resolution
-    variable within
+    variable probe
+    variable span
+    variable agree
 
-    # thresholds from the search runs, samples 4 and 6 of each
-    set paths [lsort -dictionary [glob -nocomplain -directory $folder search_*.txt]]
-    if {![llength $paths]} {
-        error "stage: no search runs in $folder"
+    foreach side {lower upper} name {lo hi} {
+        set dc($side) [crossing [file join $folder dc_$name.txt] $vdd]
     }
-    set trials(lower) {}
-    set trials(upper) {}
-    foreach path $paths {
-        set found [recovery_samples $path $vdd {4 6}]
-        lassign [dict get $found 4] level value decision
-        lappend trials(lower) $level $decision
-        lassign [dict get $found 6] level value decision
-        lappend trials(upper) $level $decision
+
+    # samples 13 to 15 follow when either first level fell outside the middle
+    # segment, and 16 to 18 when the upper one did
+    set path [file join $folder recovery.txt]
+    set samples {0 1 2 3 4 5 6 7 8 9 10 11 12}
+    set found [recovery_samples $path $vdd $samples]
+    set late {}
+    if {[lindex [dict get $found 3] 2] != 1 || [lindex [dict get $found 6] 2] != 1} {
+        lappend late 13 14 15
     }
-    set lines {}
-    foreach side {lower upper} {
-        set edge($side) [bracket $trials($side) $side]
-        lassign $edge($side) low high
-        if {$high - $low > $resolution} {
-            error "stage: the $side threshold lies somewhere from [format %.3f [expr {$low * 1e6}]] to [format %.3f [expr {$high * 1e6}]] uA, wider than [format %.2f [expr {$resolution * 1e6}]] uA"
-        }
-        lappend lines [format "%s threshold between %.3f and %.3f uA at the s/h1 input, %d trials" \
-            $side [expr {$low * 1e6}] [expr {$high * 1e6}] [llength $paths]]
+    if {[lindex [dict get $found 6] 2] != 1} {
+        lappend late 16 17 18
+    }
+    if {[llength $late]} {
+        set found [dict merge $found [recovery_samples $path $vdd $late]]
+    }
+    dict for {k values} $found {
+        lassign $values x($k) r($k) d($k)
     }
 
     # the sequence, as the deck should have applied it
-    set path [file join $folder recovery.txt]
-    dict for {k found} [recovery_samples $path $vdd] {
-        lassign $found x($k) r($k) d($k)
-    }
-    foreach {k nominal} {3 40e-6 6 -40e-6 9 20e-6 12 -20e-6} {
-        if {abs($x($k) - $nominal) > 0.1e-6} {
+    foreach {k nominal} {1 20e-6 4 -20e-6 7 40e-6 10 -40e-6 13 20e-6 16 -20e-6} {
+        if {[info exists x($k)] && abs($x($k) - $nominal) > 0.1e-6} {
             error "stage: sample $k of $path holds [format %.3f [expr {$x($k) * 1e6}]] uA, not [format %.0f [expr {$nominal * 1e6}]] uA"
         }
     }
-    foreach {test repeat side place} {4 5 lower below 7 8 upper above 10 11 lower above 13 14 upper below} {
-        if {abs($x($test) - $x($repeat)) > 1e-9} {
+    foreach {test repeat} {2 3 5 6 8 9 11 12 14 15 17 18} {
+        if {[info exists x($test)] && abs($x($test) - $x($repeat)) > 1e-9} {
             error "stage: samples $test and $repeat of $path hold different levels"
-        }
-        lassign $edge($side) low high
-        set level $x($test)
-        if {$place eq "below"} {
-            set ok [expr {$level <= $low && $high - $level <= $within}]
-        } else {
-            set ok [expr {$level >= $high && $level - $low <= $within}]
-        }
-        if {!$ok} {
-            error "stage: sample $test of $path holds [format %.3f [expr {$level * 1e6}]] uA, not within [format %.2f [expr {$within * 1e6}]] uA $place the $side threshold"
         }
     }
 
-    # dac step at each threshold from its two repeats, which lie either side
-    # of it. The residue moves by the nominal gain of 2 between them, and a
-    # gain error of 0.3 % would move the step by 1.2 nA.
-    foreach {side a b} {lower 5 11 upper 14 8} {
-        if {$d($a) == $d($b)} {
-            error "stage: the repeats around the $side threshold both read decision $d($a)"
+    # per threshold the repeats of the middle segment (decision 1) and of the
+    # outer one, the outer one after the overrange
+    set lines {}
+    foreach {side first fallback outer outward outer_decision} {lower 3 15 9 -1 0 upper 6 18 12 1 2} {
+        set start [expr {$dc($side) + [dict get $probe $side]}]
+        if {abs($x($first) - $start) > $agree} {
+            error "stage: sample $first of $path holds [format %.3f [expr {$x($first) * 1e6}]] uA, not [format %.3f [expr {$start * 1e6}]] uA from the dc point [format %.3f [expr {$dc($side) * 1e6}]] uA of the $side threshold"
         }
+        if {$d($first) == 1} {
+            set middle($side) $first
+            set place [expr {$x($first) + $outward * $span}]
+        } elseif {$d($first) == $outer_decision} {
+            set middle($side) $fallback
+            set place $x($first)
+            set other [expr {$x($first) - $outward * $span}]
+            if {abs($x($fallback) - $other) > 1e-9} {
+                error "stage: sample $fallback of $path holds [format %.3f [expr {$x($fallback) * 1e6}]] uA, not [format %.3f [expr {$other * 1e6}]] uA"
+            }
+        } else {
+            error "stage: sample $first of $path next to the $side threshold decided $d($first)"
+        }
+        if {abs($x($outer) - $place) > 1e-9} {
+            error "stage: sample $outer of $path holds [format %.3f [expr {$x($outer) * 1e6}]] uA, not [format %.3f [expr {$place * 1e6}]] uA"
+        }
+        set inside $middle($side)
+        if {$d($inside) != 1 || $d($outer) != $outer_decision} {
+            error "stage: the repeats around the $side threshold read decisions $d($inside) and $d($outer), so their levels do not bracket it"
+        }
+        if {abs($x($inside) - $x($outer)) > $span + 1e-9} {
+            error "stage: the levels around the $side threshold lie [format %.3f [expr {abs($x($inside) - $x($outer)) * 1e6}]] uA apart"
+        }
+        set low [expr {min($x($inside), $x($outer))}]
+        set high [expr {max($x($inside), $x($outer))}]
+        lappend lines [format "%s threshold between %.3f and %.3f uA at the s/h1 input, dc point %.3f uA" \
+            $side [expr {$low * 1e6}] [expr {$high * 1e6}] [expr {$dc($side) * 1e6}]]
+    }
+
+    # dac step at each threshold from its two repeats. The residue moves by
+    # the nominal gain of 2 between them, and a gain error of 0.3 % would
+    # move the step by 1.2 nA.
+    foreach {side a b} [list lower 9 $middle(lower) upper $middle(upper) 12] {
         set step($side) [expr {(2.0 * ($x($b) - $x($a)) - ($r($b) - $r($a))) / ($d($b) - $d($a))}]
         if {$step($side) < 10e-6 || $step($side) > 40e-6} {
             error "stage: the repeats around the $side threshold give a dac step of [format %.2f [expr {$step($side) * 1e6}]] uA"
@@ -222,7 +240,14 @@ proc stage::recovery {folder vdd} {
 
     set overrange 0.0
     set threshold 0.0
-    foreach {test repeat side kind} {4 5 lower overrange 7 8 upper overrange 10 11 lower step 13 14 upper step} {
+    set tests {9 lower overrange 12 upper overrange 3 lower step 6 upper step}
+    foreach side {lower upper} {
+        if {$middle($side) > 12} {
+            lappend tests $middle($side) $side step
+        }
+    }
+    foreach {repeat side kind} $tests {
+        set test [expr {$repeat - 1}]
         set expected [expr {$r($repeat) - ($d($test) - $d($repeat)) * $step($side)}]
         set error [expr {abs($r($test) - $expected) * 1e9}]
         lappend lines [format "sample %d after %s: %.4f uA, decision %d, against %.4f uA, error %.1f nA" \
