@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners pair slow MOS with worst-case passives and fast MOS with best-case passives. The crossings below are the other combinations that the specification's ranges allow. Each block's shortest bench was run once at each of them with `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-22. That configuration is not part of CI. The first five rows below were run when it used the schematics of every cell. sh_acq and gain were run later, after sh_core and dac were given their layouts there, so they ran on the extracted core and dac, with the separate vref divider in sh_bias.
+The sign-off corners pair slow MOS with worst-case passives and fast MOS with best-case passives. The crossings below are the other combinations that the specification's ranges allow. Each block's shortest bench was run once at each of them with `signoff sim bench/crossings.toml BENCH --corner CORNER` on 2026-12-22. That configuration is not part of CI. The first five rows below were run when it used the schematics of every cell. sh_acq and gain were run on 2026-12-23, after sh_core and dac were given their layouts there, so they ran on the extracted core and dac, with the separate vref divider in sh_bias.
 
 .. list-table::
    :header-rows: 1

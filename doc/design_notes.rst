@@ -320,6 +320,9 @@ Latency marker one code low at ss_cold
    At ss_hot and ff_cold the runs with the four-unit sinks stopped with timestep too small at rst_n, at 3.36 us and 0.53 us (adc, S/H netlists of the later acquisition work, 2026-12-22). On the same netlists the three-unit vi completed at ff_cold with faults = 0, and so did the four-unit vi on the S/H netlists of the failing run (by-hand copies, 2026-12-22). At the ff_cold stop rst_n sat at 0.61 uV, near vntol, and the step failed at a falling clock edge during bias start-up. With the reset fed through 50 ohm in place of 1 kOhm the ff_cold deck completed with faults = 0, while the ss_hot deck stopped at the same 3.36 us, now at node clk, just before a rising clock edge. The three-unit vi was not run at ss_hot on these netlists. Both stops are open.
    Two slow effects in vi remain open. The kick of nbias leaves a tail in the output. After the 1.25 V fall the vi-alone deck reads 31.5 uA at 20 ns and is still 1.5 uA from its DC value 145 ns later (ss_cold, four-unit sinks). The bias lines of vi also start slowly, because CG charges through R11 and the gate of M9 through the nbias diode. After a 10 ns supply ramp, with the input held at 0.7 V and the other outputs of bias_gen unloaded, vi alone at ss_cold is 3.0 uA from its final output at 2.0 us and 0.18 uA at 3.5 us with three-unit sinks, and 4.1 and 0.26 uA with four. In the whole circuit nbias is within 3 mV of its final value from 1.5 us on, and nsinkf was not saved there.
 
+Whole-circuit run stops at ss_hot
+   With the four-unit sinks in vi_out and the separate vref divider in sh_bias, the adc run at ss_hot stopped with timestep too small at rst_n at 1.26 us (by-hand copy of the adc run, drawn sh_core and dac, 2026-12-22). Copies of it changed in one thing each stopped as well: the reset through 50 ohm in place of 1 kOhm at 1.01 us, 10 pF on the reset line in place of 1 pF at 1.01 us, abstol=1e-10 with vntol=1e-5 at 1.26 us, the same with the 50 ohm reset at 1.26 us, and maxord=2 at 1.26 us. Every stop lies about 4 ns after a rising clock edge, at rst_n. With trtol at its default of 7 in place of 20 the run completed in 24 minutes and read the ramp codes 0 0 0 0 2 2 2 2 2 2 2 2 3 ..., with code 1 missing (faults = 1), and the marker correctly (by-hand copies, ss_hot, 2026-12-23). A copy with the step limit at 0.1 ns was stopped unfinished after 21 minutes. The cause of the stops and of the missing code is open.
+
 S/H input node moves with the residue
    In the same gain deck, node x of S/H2 moved from 1.3765 V to 1.5976 V for residues of -18.8 to +16.5 uA, about 6.3 kOhm (ss_hot, schematic, 2026-12-22), against the 50 mV that the plan allows on a signal terminal. The loop amplifier of noise attempt 3 (8/1 um pair with RB1, RB2 as loads) has less gain than the earlier 100/0.5 um pair with helper sources. It did not cost gain in the first stage, and it is open.
 
