@@ -364,7 +364,7 @@ Gain and threshold mismatch by contributor
    ================================================  ==========  ===========  ===========
 
    The converter mirror MM5, MM7 (5/0.5 um, 2.5 um2 each) gives about 1.3 % of gain sigma, nearly all of the S/H's share. Its ratio error scales the differential current that the loop forces through the pair. The bit cell's MOS give 0.9 %, of which mirror2x alone gives 0.72 % (mirror_mm). For the thresholds the S/H's MOS give about 1.2 uA, the bit cell's MOS 1.0 uA and the resistors 0.6 to 0.8 uA.
-   The first-stage budget of 0.6 % is below the bit cell's share alone. Four times the area in MM5 and MM7 would halve their part, but it puts four times the gate capacitance on y7, a node inside the track loop, whose crossover already sets acquisition. That step was not tried. Larger mirror2x units slowed node d past the window (entries "Large mirror units slowed node d" and "Large mirror units on the decided decks"). The rows stay open. A start-up calibration of the stage gain, which the plan leaves for after the specification, is the lever that does not cost speed.
+   The first-stage budget of 0.6 % is below the bit cell's share alone. Four times the area in MM5 and MM7 would halve their part, but it puts four times the gate capacitance on y7, a node inside the track loop, whose crossover already sets acquisition. That step was not tried. Larger mirror2x units slowed node d past the window (entries "Large mirror units slowed node d" and "Large mirror units on the decided decks"). The rows stay open. A start-up calibration of the stage gain, which the plan leaves for after the specification, is the lever that does not cost speed. With the separate vref divider of acquisition attempt 5, mm_stage reads 1.81 % of gain sigma and threshold 3 sigmas of 7.92 and 8.18 uA (sign-off run, tt, 30 samples, 2026-12-23). The new divider was not split out, so the cause of the change is not established.
 
 Benches
 -------

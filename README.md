@@ -15,35 +15,36 @@ Each S/H is sh_core (pairs, cascodes, converter and output mirrors, sampling swi
 
 ## Results
 
-Figures of the `signoff run` of gyron.toml made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-22, commit "Reset line of the whole-circuit bench carries 1 pF"). sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. The recovery figures at tt, ss_cold and ss_hot come from the run of the commit before, which differs only in the reset line of the whole-circuit bench; the mismatch sigmas are computed from the samples that the run printed. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
+Figures of the `signoff run` of gyron.toml made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-23, commit "Pending after the sign-off run: function stops at ss_cold and ss_hot, the planted fault at tt without an operating point; crossing dates; notes on the whole-circuit stops"). sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. The mismatch sigmas are computed from the samples that the run printed. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | adc.faults | max 0 | 0 | 1 | 0 | 0 | met at tt, ss_hot, ff_cold; missed at ss_cold (latency marker one code low) |
-| sh_linearity (own stand-in sh_core_linearity) | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0524 | 0.0568 | 0.0616 | 0.0538 | met on the drawn core; the locked row is not measured (cell sh, see pending) |
-| sh_acquisition (sh_core_acquisition) | sh_acq.acquisition_ns | max 20 ns | 19.70 | 20.44 | 22.81 | 23.67 | met at tt, missed at the other corners |
+| function_typical, function | adc.faults | max 0 | 0 | no figure | no figure | 0 | met at tt and ff_cold; at ss_cold and ss_hot the run stops with timestep too small (pending) |
+| sh_linearity (own stand-in sh_core_linearity) | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0503 | 0.0555 | 0.0596 | 0.0525 | met on the drawn core; the locked row is not measured (cell sh, see pending) |
+| sh_acquisition (sh_core_acquisition) | sh_acq.acquisition_ns | max 20 ns | 18.40 | 19.90 | 22.81 | 16.55 | met except at ss_hot |
 | sh_noise (sh_core_noise), estimate | sh_noise.input_na | max 15 nA | 66.1 | 58.1 | 51.3 | 86.6 | missed, on the drawn core |
-| sh_stability (sh_core_stability) | sh_loop.phase_margin_deg | min 60 deg | 75.57 | 75.83 | 82.25 | 67.98 | met on the drawn core |
-| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 93.14 | 95.05 | 94.03 | 68.93 | met |
-| mirror_stability | mirror_loop.phase_margin_deg | min 60 deg | 79.90 | 81.41 | 83.45 | 75.29 | met |
+| sh_stability (sh_core_stability) | sh_loop.phase_margin_deg | min 60 deg | 75.58 | 75.83 | 82.26 | 67.98 | met on the drawn core |
+| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 97.83 | 101.39 | 98.19 | 63.77 | met |
+| mirror_stability | mirror_loop.phase_margin_deg | min 60 deg | 79.90 | 81.41 | 83.46 | 75.29 | met |
 | dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0618 | | | | met (50 samples, drawn dac) |
-| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.038 | +0.203 | +0.006 | -0.031 | met, code +8 |
-| gain_untrimmed | gain.untrimmed_pct | reported | -1.535 | -1.347 | -1.485 | -1.536 | reported |
-| bitblock_current | supply.idd_ma | max 3.2 mA | 1.565 | | | | met |
+| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.034 | +0.204 | +0.007 | -0.023 | met, code +8 |
+| gain_untrimmed | gain.untrimmed_pct | reported | -1.530 | -1.347 | -1.484 | -1.529 | reported |
+| bitblock_current | supply.idd_ma | max 3.2 mA | 1.582 | | | | met |
 | bias_startup | bias_start.settle_us | max 2 us | 1.124 | 1.079 | 1.237 | 1.006 | met |
-| trim_best (own) | trim.neighbours_better | max 0 | | | | | no figure: the run at code +7 finds no operating point (pending) |
-| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 1.96 | | | | missed (30 samples) |
-| threshold_upper_mismatch, threshold_lower_mismatch (own) | mm_stage.*_offset_ua | 3 sigma max 4 uA | 6.55, 6.90 | | | | missed (30 samples) |
+| trim_best (own) | trim.neighbours_better | max 0 | 0 | | | | met, codes +7 and +9 are worse than +8 |
+| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 1.81 | | | | missed (30 samples) |
+| threshold_upper_mismatch, threshold_lower_mismatch (own) | mm_stage.*_offset_ua | 3 sigma max 4 uA | 7.92, 8.18 | | | | missed (30 samples) |
 | mirror_mismatch (own) | mirror_mm.gain_error_pct | sigma, reported | 0.72 | | | | reported (30 samples) |
-| overrange_recovery, threshold_settling (own) | recovery.*_na | max 20 nA | 130.7 | 153.9 | 173.7 | | missed |
-| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 28.9 | 25.0 | 23.4 | 36.2 | reported |
+| overrange_recovery (own) | recovery.overrange_na | max 20 nA | 112.3 | 134.5 | 159.4 | 68.2 | missed |
+| threshold_settling (own) | recovery.threshold_na | max 20 nA | 112.3 | 134.5 | 159.4 | 68.2 | missed |
+| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 32.0 | 27.7 | 26.1 | 40.2 | reported |
 | bit_noise (own), estimate | bit_noise.input_na | reported, budget 10 nA | 34.0 | 31.1 | 34.9 | 33.6 | reported |
 | dac_unit_current (own) | unit.unit_ua | reported | 20.07 | 17.47 | 17.20 | 24.06 | reported |
-| full_scale_volts (own) | unit.full_scale_v | reported | 0.502 | 0.426 | 0.577 | 0.443 | reported |
+| full_scale_volts (own) | unit.full_scale_v | reported | 0.501 | 0.426 | 0.576 | 0.442 | reported |
 | model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built |
 | logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built |
 
-The committed trim code is +8 (design/trim_code.spice). The gain bench reads it at every corner, while the trim bench, which compares it with codes +7 and +9, stops at +7. The span of the trim over all 32 codes is read by `make trim-sweep`, which was not run for this circuit.
+The committed trim code is +8 (design/trim_code.spice). The gain bench reads it at every corner, and the trim bench compares it with codes +7 and +9 at tt. The span of the trim over all 32 codes is read by `make trim-sweep`, which was not run for this circuit. The planted fault mirror_unit_width moves gain_trimmed to about -2.1 to -2.4 % at ss_cold, ss_hot and ff_cold, but its run at tt finds no operating point, so signoff does not count it as caught (pending).
 
 ## Full scale
 
@@ -51,10 +52,10 @@ The converter's full scale is one DAC unit current. In volts it is the input aga
 
 | Corner | DAC unit | Full scale |
 |---|---|---|
-| tt | 20.07 uA | +-0.502 V |
+| tt | 20.07 uA | +-0.501 V |
 | ss_cold | 17.47 uA | +-0.426 V |
-| ss_hot | 17.20 uA | +-0.577 V |
-| ff_cold | 24.06 uA | +-0.443 V |
+| ss_hot | 17.20 uA | +-0.576 V |
+| ff_cold | 24.06 uA | +-0.442 V |
 
 ## Use
 
