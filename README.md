@@ -86,7 +86,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 38 minutes on 2026-12-22 (commit "Reset line of the whole-circuit bench carries 1 pF"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron, only because the planted fault mirror_unit_width was now caught at every corner while signoff/pending still held a row for it, so make stopped before sh_core.toml. The row was removed afterwards, and `signoff run signoff/sh_core.toml` in the same clone ended SIGNOFF OPEN, with DRC clean, LVS matched and sh_core_static_linearity read on the schematic of sh_bias (pending). dac_core.toml ended SIGNOFF PASS in the CI run. The whole of .ci/run was not run again on the commit that holds these records. The slowest benches were recovery (about 20 minutes a corner, six bisection runs and the sequence), the whole-circuit bench (15 to 17 minutes a corner, after its step limit went from 0.1 to 0.25 ns), the trim bench (about 11 minutes for three transients) and the gain bench (about 8 minutes a corner). The planted fault mirror_unit_width reruns the gain bench at every corner after the benches, and the sh_core and dac_core configurations run after gyron. signoff did not start the benches strictly in the order of signoff/gyron.toml, so recovery began only after the whole-circuit runs.
+.ci/run in a fresh clone on 8 cores took 41.6 minutes on 2026-12-23 (commit "Separate vref divider in sh_bias, four-unit sinks in vi_out, recovery bench on DC threshold points, crossings of sh_acq and gain on the extracted core, pending and notes"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron on the faults check alone, because the planted fault's gain run at tt found no operating point, and make stopped before sh_core.toml. The next commit put that fault and the whole-circuit stops in signoff/pending, and .ci/run on it took 32.3 minutes and ended with exit 0: SIGNOFF PASS for dac_core, and SIGNOFF OPEN for gyron and for sh_core (DRC clean, LVS matched). The commits after it change only README.md, the reasons in signoff/pending and the design notes, and were not run through .ci/run. The slowest parts were the whole-circuit bench (about 13 to 15 minutes a corner where it completes), the recovery bench (6 to 8 minutes a corner under the load of the run, after its threshold search became DC sweeps, against about 20 minutes before), the trim bench (about 8 minutes for three transients), the gain bench (about 7 minutes a corner) and the planted fault, which reruns the gain bench at every corner after the benches (8.4 minutes). signoff starts the benches in the order of the rows of the locked table and then of the project's own rows, so the trim bench begins last.
 
 ## Files
 
