@@ -127,19 +127,13 @@ proc stage::crossing {path vdd} {
     set inputs [measure::column $rows 0]
     set outputs [measure::column $rows 1]
     set half [expr {$vdd / 2.0}]
-    set found {}
     for {set i 1} {$i < [llength $rows]} {incr i} {
-        set x0 [lindex $inputs $i-1]
-        set x1 [lindex $inputs $i]
-        set y0 [lindex $outputs $i-1]
-        set y1 [lindex $outputs $i]
-        if {$x1 <= $x0} {
+        if {[lindex $inputs $i] <= [lindex $inputs $i-1]} {
             error "stage: $path does not rise in input at line [expr {$i + 1}]"
         }
-        if {($y0 < $half) != ($y1 < $half)} {
-            lappend found [expr {$x0 + ($x1 - $x0) * ($half - $y0) / ($y1 - $y0)}]
-        }
     }
+    set found [concat [measure::crossings $inputs $outputs $half rise] \
+        [measure::crossings $inputs $outputs $half fall]]
     if {[llength $found] != 1} {
         error "stage: $path crosses half the supply [llength $found] times, not once"
     }
