@@ -7,6 +7,11 @@ vstop stop 0 {first+10*period}
 .tran 0.1n {first+10*period+30n}
 .control
 save i(vblock) i(vshift) i(vbias) v(start) v(stop)
+
+* the operating point is a 6 us power-up from a 10 ns supply ramp with the
+* clock held low, so it does not depend on the solver's path, which moved
+* with every circuit change and once found no point at all
+optran 0 0 0 1n 6u 10n
 run
 let from = v(start)[0]
 let to = v(stop)[0]

@@ -12,6 +12,11 @@ GYRON trim code against its neighbours, or the trim span
 .control
 save i(vmeter) v(lo1) v(hi1)
 
+* the operating point is a 6 us power-up from a 10 ns supply ramp with the
+* clock held low, so it does not depend on the solver's path, which moved
+* with every circuit change and once found no point at all
+optran 0 0 0 1n 6u 10n
+
 * codes as plain variables, because vectors stay behind in the plot of their run
 let lower = committed - 1
 let upper = committed + 1
