@@ -3,11 +3,11 @@ vdda vdda 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * ibias sink: bench reference through an nmos cascode mirror
-iref vdda nref 10u
-xr1 nref nref 0 0 sg13_hv_nmos w=4u l=4u
-xr2 nsrc nref 0 0 sg13_hv_nmos w=4u l=4u
+iref vdda nref 20u
+xr1 nref nref 0 0 sg13_hv_nmos w=8u l=4u
+xr2 nsrc nref 0 0 sg13_hv_nmos w=8u l=4u
 vcas ncas 0 1.4
-xr3 nsink ncas nsrc 0 sg13_hv_nmos w=8u l=0.5u
+xr3 nsink ncas nsrc 0 sg13_hv_nmos w=16u l=0.5u
 vmref ibias nsink 0
 
 * unit lo to iout, unit hi to dump, both held at vdda/2
@@ -29,8 +29,8 @@ run
 meas tran ilo avg i(vmlo) from=150n to=200n
 meas tran ihi avg i(vmhi) from=150n to=200n
 meas tran iref avg i(vmref) from=150n to=200n
-let lo_error_pct = 100 * (ilo - 2 * iref) / (2 * iref)
-let hi_error_pct = 100 * (ihi - 2 * iref) / (2 * iref)
+let lo_error_pct = 100 * (ilo - iref) / iref
+let hi_error_pct = 100 * (ihi - iref) / iref
 let errors = vector(2)
 let errors[0] = abs(lo_error_pct)
 let errors[1] = abs(hi_error_pct)

@@ -5,11 +5,11 @@ vdda vdda 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * ibias sink: bench reference through an nmos cascode mirror
-iref vdda nref 10u
-xr1 nref nref 0 0 sg13_hv_nmos w=4u l=4u
-xr2 nsrc nref 0 0 sg13_hv_nmos w=4u l=4u
+iref vdda nref 20u
+xr1 nref nref 0 0 sg13_hv_nmos w=8u l=4u
+xr2 nsrc nref 0 0 sg13_hv_nmos w=8u l=4u
 vcas ncas 0 1.4
-xr3 nsink ncas nsrc 0 sg13_hv_nmos w=8u l=0.5u
+xr3 nsink ncas nsrc 0 sg13_hv_nmos w=16u l=0.5u
 vmref ibias nsink 0
 
 * unit lo steered to iout, unit hi to dump
@@ -28,7 +28,7 @@ xdac vdda 0 iout dump sel_lo sel_lob sel_hi sel_hib ibias dac
 run
 meas tran iunit avg i(vmout) from=150n to=200n
 meas tran iref avg i(vmref) from=150n to=200n
-let unit_error_pct = 100 * (iunit - 2 * iref) / (2 * iref)
+let unit_error_pct = 100 * (iunit - iref) / iref
 echo "unit_error_pct = $&unit_error_pct"
 .endc
 .end

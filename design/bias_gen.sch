@@ -8,7 +8,8 @@ T {pmos mirror and self-biased cascodes} 0 -90 0 0 0.3 0.3 {}
 T {start-up} 780 -90 0 0 0.3 0.3 {}
 T {constant-gm core} 0 530 0 0 0.3 0.3 {}
 T {rsil and rppd in series at about equal resistance to hold the core current flat from -20 to 85 C} 0 1060 0 0 0.3 0.3 {}
-T {output sinks, 1800 um2 gate and 1520 um2 rppd each for 0.05 % sigma} 0 1330 0 0 0.3 0.3 {}
+T {output sinks, 10 uA each, 10 um long so that the shared gate line starts fast} 0 1300 0 0 0.3 0.3 {}
+T {ib4 and ib7 feed the dac references with 20 uA, at twice the gate and rppd area} 0 1340 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vssa}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=ib0}
@@ -100,7 +101,7 @@ C {lab_pin.sym} 280 770 0 1 {name=l59 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 240 800 0 0 {name=l60 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 830 0 1 {name=l61 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 280 800 0 1 {name=l62 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=M12 l=15u w=960u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=M12 l=10u w=640u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l63 sig_type=std_logic lab=nd3}
 C {lab_pin.sym} 500 800 0 0 {name=l64 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 540 830 0 1 {name=l65 sig_type=std_logic lab=sr}
@@ -155,7 +156,7 @@ C {lab_pin.sym} 800 1370 0 1 {name=l99 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 760 1400 0 0 {name=l100 sig_type=std_logic lab=ncaso}
 C {lab_pin.sym} 800 1430 0 1 {name=l101 sig_type=std_logic lab=od3}
 C {lab_pin.sym} 800 1400 0 1 {name=l102 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1400 0 0 {name=M34 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1400 0 0 {name=M34 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l103 sig_type=std_logic lab=ib4}
 C {lab_pin.sym} 1020 1400 0 0 {name=l104 sig_type=std_logic lab=ncaso}
 C {lab_pin.sym} 1060 1430 0 1 {name=l105 sig_type=std_logic lab=od4}
@@ -170,7 +171,7 @@ C {lab_pin.sym} 1580 1370 0 1 {name=l111 sig_type=std_logic lab=ib6}
 C {lab_pin.sym} 1540 1400 0 0 {name=l112 sig_type=std_logic lab=ncaso}
 C {lab_pin.sym} 1580 1430 0 1 {name=l113 sig_type=std_logic lab=od6}
 C {lab_pin.sym} 1580 1400 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1400 0 0 {name=M37 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1400 0 0 {name=M37 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1370 0 1 {name=l115 sig_type=std_logic lab=ib7}
 C {lab_pin.sym} 1800 1400 0 0 {name=l116 sig_type=std_logic lab=ncaso}
 C {lab_pin.sym} 1840 1430 0 1 {name=l117 sig_type=std_logic lab=od7}
@@ -185,52 +186,52 @@ C {lab_pin.sym} 2360 1370 0 1 {name=l123 sig_type=std_logic lab=ib9}
 C {lab_pin.sym} 2320 1400 0 0 {name=l124 sig_type=std_logic lab=ncaso}
 C {lab_pin.sym} 2360 1430 0 1 {name=l125 sig_type=std_logic lab=od9}
 C {lab_pin.sym} 2360 1400 0 1 {name=l126 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M40 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M40 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l127 sig_type=std_logic lab=od0}
 C {lab_pin.sym} -20 1600 0 0 {name=l128 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 20 1630 0 1 {name=l129 sig_type=std_logic lab=os0}
 C {lab_pin.sym} 20 1600 0 1 {name=l130 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1600 0 0 {name=M41 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1600 0 0 {name=M41 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1570 0 1 {name=l131 sig_type=std_logic lab=od1}
 C {lab_pin.sym} 240 1600 0 0 {name=l132 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 280 1630 0 1 {name=l133 sig_type=std_logic lab=os1}
 C {lab_pin.sym} 280 1600 0 1 {name=l134 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=M42 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1600 0 0 {name=M42 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 1 {name=l135 sig_type=std_logic lab=od2}
 C {lab_pin.sym} 500 1600 0 0 {name=l136 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 540 1630 0 1 {name=l137 sig_type=std_logic lab=os2}
 C {lab_pin.sym} 540 1600 0 1 {name=l138 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1600 0 0 {name=M43 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1600 0 0 {name=M43 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l139 sig_type=std_logic lab=od3}
 C {lab_pin.sym} 760 1600 0 0 {name=l140 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 800 1630 0 1 {name=l141 sig_type=std_logic lab=os3}
 C {lab_pin.sym} 800 1600 0 1 {name=l142 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1600 0 0 {name=M44 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1600 0 0 {name=M44 l=10u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1570 0 1 {name=l143 sig_type=std_logic lab=od4}
 C {lab_pin.sym} 1020 1600 0 0 {name=l144 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 1060 1630 0 1 {name=l145 sig_type=std_logic lab=os4}
 C {lab_pin.sym} 1060 1600 0 1 {name=l146 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1600 0 0 {name=M45 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1600 0 0 {name=M45 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 1 {name=l147 sig_type=std_logic lab=od5}
 C {lab_pin.sym} 1280 1600 0 0 {name=l148 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 1320 1630 0 1 {name=l149 sig_type=std_logic lab=os5}
 C {lab_pin.sym} 1320 1600 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1600 0 0 {name=M46 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1600 0 0 {name=M46 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1570 0 1 {name=l151 sig_type=std_logic lab=od6}
 C {lab_pin.sym} 1540 1600 0 0 {name=l152 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 1580 1630 0 1 {name=l153 sig_type=std_logic lab=os6}
 C {lab_pin.sym} 1580 1600 0 1 {name=l154 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1600 0 0 {name=M47 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1600 0 0 {name=M47 l=10u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1570 0 1 {name=l155 sig_type=std_logic lab=od7}
 C {lab_pin.sym} 1800 1600 0 0 {name=l156 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 1840 1630 0 1 {name=l157 sig_type=std_logic lab=os7}
 C {lab_pin.sym} 1840 1600 0 1 {name=l158 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1600 0 0 {name=M48 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1600 0 0 {name=M48 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1570 0 1 {name=l159 sig_type=std_logic lab=od8}
 C {lab_pin.sym} 2060 1600 0 0 {name=l160 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 2100 1630 0 1 {name=l161 sig_type=std_logic lab=os8}
 C {lab_pin.sym} 2100 1600 0 1 {name=l162 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1600 0 0 {name=M49 l=15u w=120u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1600 0 0 {name=M49 l=10u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1570 0 1 {name=l163 sig_type=std_logic lab=od9}
 C {lab_pin.sym} 2320 1600 0 0 {name=l164 sig_type=std_logic lab=nbo}
 C {lab_pin.sym} 2360 1630 0 1 {name=l165 sig_type=std_logic lab=os9}
@@ -247,7 +248,7 @@ C {lab_pin.sym} 520 1830 0 0 {name=l172 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 780 1800 0 0 {name=R13 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 1770 0 0 {name=l173 sig_type=std_logic lab=os3}
 C {lab_pin.sym} 780 1830 0 0 {name=l174 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=R14 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1800 0 0 {name=R14 w=8u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1770 0 0 {name=l175 sig_type=std_logic lab=os4}
 C {lab_pin.sym} 1040 1830 0 0 {name=l176 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 1300 1800 0 0 {name=R15 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
@@ -256,7 +257,7 @@ C {lab_pin.sym} 1300 1830 0 0 {name=l178 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 1560 1800 0 0 {name=R16 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1770 0 0 {name=l179 sig_type=std_logic lab=os6}
 C {lab_pin.sym} 1560 1830 0 0 {name=l180 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/rppd.sym} 1820 1800 0 0 {name=R17 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 1800 0 0 {name=R17 w=8u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1770 0 0 {name=l181 sig_type=std_logic lab=os7}
 C {lab_pin.sym} 1820 1830 0 0 {name=l182 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/rppd.sym} 2080 1800 0 0 {name=R18 w=4u l=380u model=rppd body=vssa spiceprefix=X b=0 m=1}

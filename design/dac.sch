@@ -23,8 +23,22 @@ C {lab_pin.sym} -140 510 0 1 {name=l4 sig_type=std_logic lab=sel_hib}
 C {ipin.sym} -200 360 0 0 {name=p7 lab=ibias}
 C {opin.sym} 1340 480 0 0 {name=p8 lab=iout}
 C {opin.sym} 1340 520 0 0 {name=p9 lab=dump}
-T {reference diode} 40 -140 0 0 0.4 0.4 {}
-T {2 x 10/22, half of a unit} 40 -105 0 0 0.25 0.25 {}
+T {reference diode} -160 -140 0 0 0.4 0.4 {}
+T {4 x 10/22, a whole unit at 20 uA, so the gate line settles in about 0.2 us} -160 -105 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -140 0 0 0 {name=MPref3 l=22u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
+N -120 -30 -120 -60 {lab=vdda}
+N -160 0 -160 100 {lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 0 0 0 {name=MPref4 l=22u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 0 0 1 {name=l39 sig_type=std_logic lab=vdda}
+N 0 -30 0 -60 {lab=vdda}
+N -40 0 -40 100 {lab=vbp}
+N -120 30 -120 60 {lab=xref}
+N 0 30 0 60 {lab=xref}
+N -120 60 0 60 {lab=xref}
+N 0 60 120 60 {lab=xref}
+N -160 100 -40 100 {lab=vbp}
+N -40 100 80 100 {lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=MPref1 l=22u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 0 0 1 {name=l5 sig_type=std_logic lab=vdda}
 N 120 -30 120 -60 {lab=vdda}
@@ -42,12 +56,21 @@ N 80 100 200 100 {lab=vbp}
 N 200 100 320 100 {lab=vbp}
 N 320 100 320 250 {lab=vbp}
 C {lab_pin.sym} 320 100 0 1 {name=l8 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 200 0 0 {name=MPrefd l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 200 0 1 {name=l40 sig_type=std_logic lab=vdda}
+N 80 170 80 150 {lab=xref}
+C {lab_pin.sym} 80 150 0 1 {name=l41 sig_type=std_logic lab=xref}
+N 80 230 80 250 {lab=vbp}
+C {lab_pin.sym} 80 250 0 1 {name=l42 sig_type=std_logic lab=vbp}
+N 40 200 20 200 {lab=ibias}
+C {lab_pin.sym} 20 200 0 0 {name=l43 sig_type=std_logic lab=ibias}
+T {2 x 16/1 as in a unit} 90 262 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 200 0 0 {name=MPrefc l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 200 0 1 {name=l9 sig_type=std_logic lab=vdda}
 N 240 230 240 250 {lab=vbp}
 N 240 250 240 270 {lab=vbp}
 N 240 250 320 250 {lab=vbp}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=Rcas w=0.5e-6 l=90e-6 model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=Rcas w=0.5e-6 l=45e-6 model=rppd body=vdda spiceprefix=X b=0 m=1}
 T {Rcas holds the cascode gates} -140 250 0 0 0.25 0.25 {}
 T {about 0.47 V below vbp} -140 270 0 0 0.25 0.25 {}
 N 200 200 160 200 {lab=ibias}

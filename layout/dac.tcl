@@ -3,17 +3,17 @@ snap internal
 source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
 load dac_draw
 
-# row 1 runs ABBA and row 2 BAAB between dummies, with one reference quarter at the end of each
+# row 1 runs ABBA and row 2 BAAB between dummies, with a reference quarter at each end
 set rows {
-    {D A B B A R D}
-    {D B A A B R D}
+    {D R A B B A R D}
+    {D R B A A B R D}
 }
 set quarter_drain {D vdda A xlo B xhi R xref}
 set quarter_name {A MPlo B MPhi R MPref}
 
 set pitch 25.0
 set left 10.0
-set right [expr {$left + 7 * $pitch}]
+set right [expr {$left + 8 * $pitch}]
 
 channel C 24.8 {iout dump sel_lo sel_lob sel_hi sel_hib ibias slo shi xlo xhi xref vbp}
 channel M 42.5 {vbp xref xhi xlo vdda}
@@ -22,6 +22,7 @@ channel T 73.8 {vbp xref xhi xlo vdda}
 # the cascodes and switches sit in row 3, the resistor beside them
 set row3 {
     MPrefc cascode {xref ibias vbp}
+    MPrefd cascode {xref ibias vbp}
     MPCloa cascode {xlo ibias slo}
     MPClob cascode {xlo ibias slo}
     MPSloo switch {slo sel_lo iout}
@@ -38,10 +39,10 @@ foreach row $rows index {0 1} {
     set bottom [expr {$index == 0 ? 61.0 : 49.0}]
     set channel_name [expr {$index == 0 ? "T" : "M"}]
     set side [expr {$index == 0 ? 1 : -1}]
-    foreach quarter $row column {0 1 2 3 4 5 6} {
+    foreach quarter $row column {0 1 2 3 4 5 6 7} {
         set x [expr {$left + $column * $pitch}]
         if {$quarter eq "D"} {
-            set instance dummy[expr {$index * 7 + $column}]
+            set instance dummy[expr {$index * 8 + $column}]
         } else {
             set instance [dict get $quarter_name $quarter][incr serial($quarter)]
         }
@@ -77,7 +78,7 @@ foreach {instance kind nets} $row3 {
 
 # cascode bias resistor, turned to lie along the row
 box [um 60] [um 0] [um 60] [um 0]
-magic::gencell sg13g2::rppd Rcas w 0.5 l 90 m 1 nx 1 bar 0 guard 0
+magic::gencell sg13g2::rppd Rcas w 0.5 l 45 m 1 nx 1 bar 0 guard 0
 select cell Rcas
 clockwise 90
 select cell Rcas

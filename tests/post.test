@@ -177,4 +177,50 @@ test adc-missing {a missing code file fails} -body {
     lindex [run_post adc.tcl {} {SIGNOFF_VDDD 1.2}] 0
 } -result 1
 
+# converter power-up
+
+# powerup.sp files, each current {final step tau} beside the scale, supply
+# from zero
+proc powerup_run {currents} {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set row [list $t [expr {$k == 0 ? 0.0 : 3.3}]]
+        foreach current $currents {
+            lassign $current final step tau
+            lappend row $t [expr {$final + $step * exp(-$t / $tau)}]
+        }
+        lappend rows [join $row]
+    }
+    set point [list 3.3 3.3]
+    foreach current $currents {
+        lappend point 3.3 [lindex $current 0]
+    }
+    return [list powerup_op.txt [join $point]\n powerup.txt [join $rows \n]\n]
+}
+
+proc powerup_currents {vi unit} {
+    list $vi $unit $unit {-20e-6 5e-6 0.1e-6} {10e-6 -5e-6 0.1e-6} {-10e-6 5e-6 0.1e-6} {60e-6 -10e-6 0.1e-6} {100e-6 -10e-6 0.1e-6}
+}
+
+test powerup-figures {the figure is the slowest current, and vi is also given alone} -body {
+    set output [lindex [run_post powerup.tcl [powerup_run [powerup_currents {0 5e-6 0.4e-6} {20e-6 -20e-6 0.2e-6}]]] 1]
+    lmap name {ready_us vi_us blocks_us} {format %.3f [figure $output $name]}
+} -result {2.209 2.209 1.382}
+
+test powerup-blocks-slowest {a slow dac unit sets the figure over a fast vi} -body {
+    set output [lindex [run_post powerup.tcl [powerup_run [powerup_currents {0 5e-6 0.1e-6} {20e-6 -20e-6 0.3e-6}]]] 1]
+    lmap name {ready_us blocks_us} {format %.3f [figure $output $name]}
+} -result {2.072 2.072}
+
+test powerup-dead-bias {a dac unit without current at the operating point fails} -body {
+    lindex [run_post powerup.tcl [powerup_run [powerup_currents {0 5e-6 0.1e-6} {0 0 0.1e-6}]]] 0
+} -result 1
+
+test powerup-missing {a missing run file fails and prints no figure} -body {
+    lassign [powerup_run [powerup_currents {0 5e-6 0.1e-6} {20e-6 -20e-6 0.2e-6}]] name point
+    set result [run_post powerup.tcl [list $name $point]]
+    list [lindex $result 0] [regexp {ready_us} [lindex $result 1]]
+} -result {1 0}
+
 cleanupTests
