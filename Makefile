@@ -75,11 +75,23 @@ trim-sweep: netlists
 test:
 	tclsh tests/all.tcl
 
+# the configurations run side by side, because the drawn cells' checks are
+# short and would otherwise wait for the whole circuit's benches
 check: all test
+	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

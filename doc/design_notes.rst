@@ -15,6 +15,9 @@ Output current over temperature
 DAC unit current over the resistor corners
    unit reads 20.07 uA at tt, 17.47 uA at ss_cold, 17.20 uA at ss_hot and 24.06 uA at ff_cold, and 16.67 uA at the crossing of ff with wcs passives (schematic, 2026-12-22). The constant-gm loop gives a current that follows 1/(mobility R^2), and rppd and rsil both rise by 10 to 14 % at wcs, so the current falls by about 14 % there. The plan allows -5 % at the lowest corner. A current referenced to a bandgap voltage across rppd would still follow rppd (about -9 % at wcs), so -5 % needs a trimmed or external reference. No such reference is built. The remaining -14 % costs about 1.3 dB of model SNDR at ss_hot (0.09 dB for each 1 % of full scale lost), because the model's tone is -1 dBFS of the corner's own full scale while the noise stays.
 
+Slow tail of the output gate line
+   The offset sources of mirror2x follow bias_gen, and the 100 uA iout source needs 0.02 % to stay within 20 nA, which took 2.36 us at ss_hot (powerup, schematic bias_gen and mirror2x, 2026-12-23). The shared gate line nbo carries about 88 pF at tt (M12 39 pF, each output 4.9 pF), and the degenerated master drives it with a pole at 0.60 MHz at ss_hot (by-hand ac deck). The constant-gm loop also overshoots at start, with M3 at 519 uA 80 ns after the ramp against 69 uA settled (ss_hot). M12 and M40 to M49 are now 10 um long at the same W/L, which moves the pole to 1.29 MHz, and ib4 and ib7 give 20 uA for the DAC references with twice the gate and rppd area. bias_start then reads 0.871, 0.896, 1.025 and 0.751 us at tt, ss_cold, ss_hot and ff_cold, and the offset sources are ready at 1.33 to 1.85 us (powerup, 2026-12-23). Four other steps were run by hand at ss_hot and not kept. Twice the master current reached 0.1 % only at 2.28 us, because the overshoot grew. Half the degeneration reached it at 1.63 us. A weaker start-up device M22 only delayed the start (2.24 to 2.69 us). 8 um long sinks were slightly faster with more noise, and a shorter M3 sped up the bias but slowed the DAC. The matching of the bias_gen outputs with less gate area in the sinks was not simulated.
+
 Input transconductor
 --------------------
 
@@ -78,6 +81,9 @@ DAC layout
    The first extraction of the drawn dac found no rppd and left vbp and ibias unmatched (signoff extract signoff/dac_core.toml, 2026-12-22). Magic writes no EXTBlock (111/0) over rppd, and without it the resistor is no device. layout/extblock.py adds the layer over the resistor body and its heads after Magic has written the GDS. A first version covered only the heads, and the extraction then found two 0.43 x 0.25 um rppd shorted at the heads.
    The kit's DRC deck reported NW.e1 six times at the three ntap strips, which came within 0.5 um of the NWell edge where 0.62 um is needed inside ThickGateOx. The strips now end 0.7 um inside the well. Magic's DRC found M1.d on the unused bottom gate contact of each 4/0.45 switch, which is no longer drawn.
    With every bus across the whole 185 um cell, the extracted slo and shi carried 46 fF and xlo and xhi 113 fF, against 5 and 10 fF estimated in the schematic. Each bus now ends at its last tie, and the figures are 16.4 fF on slo, 15.9 fF on shi, 12.0 fF on iout, 13.6 fF on dump and 54 to 56 fF on xlo, xhi and xref (signoff extract, 2026-12-22).
+
+DAC gate line slow at power-up
+   The unit current came within 20 nA of its operating point only at 2.62 to 3.75 us after a 10 ns supply ramp (powerup, all corners, extracted dac, 2026-12-23). The reference was two 10/22 um quarters at 10 uA, whose gm of 21 uS at tt drove the gate capacitance of all ten quarters (0.74 pF each), a time constant of 0.35 us at tt and 0.42 us at ss_hot (vbp in by-hand copies of the powerup deck). Rcas adds no impedance, because it carries the fixed sink current. The reference is now four quarters at 20 uA, a whole unit at the units' current density (rows D R A B B A R D and D R B A A B R D), fed by a 20 uA output of bias_gen. A second cascode MPrefd keeps the reference cascodes at the units' density, because with one cascode at 20 uA dac_error read 0.041 % at tt on the schematic. Rcas is 45 um. The tail is now about 0.2 us at tt and 0.26 us at ss_hot. The DAC benches compare each unit with the reference current itself, and the planted layout faults follow the new array. dac_core signs off with DRC clean and LVS matched, dac_mm reads 0.0645 % of sigma (tt, 50 samples) against 0.0618 % before, and the unit current is 20.047 uA at tt and 17.179 uA at ss_hot (2026-12-23). A by-hand .noise of the unit current at ss_hot reads 16.23 nA from 1 kHz to 115 MHz against 15.15 nA before. The rise is the noise of bias_gen's constant-gm loop (M2, M1, M10) through the faster gate lines, and the units' own devices are unchanged.
 
 Input offset of 60 uA
    The input offset source now carries 60 uA (six units of the 8/2 um reference), the iout source 100 uA, and the threshold sources 130 and 110 uA. bias_gen delivers 8.6 to 8.7 uA at the ss corners, so 30 uA became about 26 uA there and MPcg cut off below -28 uA at ss_cold (by-hand DC sweep of mirror2x, 2026-12-22). At 60 uA the same sweep is linear from -48 to +48 uA with a slope of -2.002.
@@ -375,6 +381,10 @@ Trim codes lost between runs
 Narrow mirror unit stops the second gain run
    With the planted fault mirror_unit_width (one output unit of mirror2x 5 % narrower) on the 60 uA mirror2x, a by-hand copy of the gain deck at tt converges for the committed code and reads gain_trimmed at -2.420 %, so the decided start lets the fault show. The second run at trim code 0 finds no operating point (gmin and source stepping fail, then "timestep too small"), which voids the run. The same circuit with code 0 from a fresh start fails the same way, while a reset alone does not. A .nodeset of held, d and gate in both blocks let the faulty circuit converge at code 0 from a fresh start, but in the whole gain deck the second run still failed for the faulty circuit and now failed for the fault-free one as well (its first run read -0.0651 %, as without the .nodeset), so the deck keeps no .nodeset. The fault is therefore still not caught by a figure.
    With code +8 the sign-off run caught the fault at every corner, reading gain_trimmed at -2.08 to -2.40 % (faults check of the sign-off run, 2026-12-22), so both runs of the gain deck found their operating point there.
+
+First-stage operating point from a power-up
+   The first-stage decks found their operating point by the solver's own path (gmin and source stepping from the latches' initial states), and every circuit change moved that path. With the 20 uA DAC reference the first gain run at tt found no point at all (transient operating point failed, timestep too small at clk), and the planted fault mirror_unit_width had done the same at tt (gain, tt, 2026-12-23). The gain, trim, supply and recovery decks now take their point from ngspice's transient operating point alone (optran with the ordinary iteration, gmin and source stepping switched off): a power-up from a 10 ns supply ramp with the clock held low and the latches decided, run for 6 us before the clocked transient starts. Such a point depends on the circuit and not on the solver's path.
+   A node listing of that power-up run for 12 us showed the DAC gate line and the bias_gen outputs still 0.65 mV from their final values at 3 us and within 0.01 mV at 6 us, while the other nodes that moved after 3 us were floating wells, dummy metal and the inner stack nodes of the latches' NAND gates, which the first strobes set (by-hand copy of the gain deck with the clock held, tt, 2026-12-23). With 3 us of power-up the committed code read +0.085 % at tt and with 6 us +0.048 %, against -0.034 % from the solver's own point, while code 0 read -1.530 % in all three (by-hand copies of the gain deck, 2026-12-23, before the 20 uA DAC reference). The committed code's figure therefore depended on the path to its point, and the power-up gives the figure of the circuit as it starts. The planted fault now reads gain_trimmed at -2.28 % at tt (3 us), and -2.00, -2.32 and -2.24 % at ss_cold, ss_hot and ff_cold (6 us), outside +-0.3 % at every corner (gain on a patched copy, 2026-12-23, before the 20 uA DAC reference).
 
 Recovery bench runtime
    The recovery bench took about 16 minutes a corner on its own and about 20 minutes in the CI run, because six bisection transients of 335 ns located the two thresholds before the sequence of 735 ns. The search also printed its .meas values (search_lo1, search_hi1, search_half) as figures without a row.
