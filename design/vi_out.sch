@@ -32,7 +32,7 @@ N 20 -530 20 -600 {lab=vdda}
 N -20 -500 -20 -440 {lab=ibias}
 N 20 -470 20 -400 {lab=ibias}
 N -20 -440 20 -440 {lab=ibias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=M2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=M2 l=1u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -500 0 1 {name=l9 sig_type=std_logic lab=vdda}
 N 220 -530 220 -600 {lab=vdda}
 N 180 -500 180 -440 {lab=ibias}
@@ -60,13 +60,13 @@ C {lab_pin.sym} -20 -420 0 0 {name=l15 sig_type=std_logic lab=ibias}
 N -100 -600 2300 -600 {lab=vdda}
 C {lab_pin.sym} -100 -600 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {nmos bias lines} -100 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5 l=8u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M5 l=8u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=l17 sig_type=std_logic lab=vssa}
 N 20 -30 20 -80 {lab=nbias}
 N -20 0 -20 -80 {lab=nbias}
 N -20 -80 20 -80 {lab=nbias}
 C {lab_pin.sym} -20 -80 0 0 {name=l18 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=R1 w=2u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=R1 w=4u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 20 30 20 90 {lab=sb1}
 C {lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -100,19 +100,19 @@ N -20 600 20 600 {lab=pcas}
 N 20 550 20 600 {lab=pcas}
 N 20 600 220 600 {lab=pcas}
 C {lab_pin.sym} 220 600 0 1 {name=l28 sig_type=std_logic lab=pcas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=M4 l=8u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=M4 l=8u w=160u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 660 0 1 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 180 660 0 0 {name=l30 sig_type=std_logic lab=nbias}
 N 220 630 220 600 {lab=pcas}
-C {sg13g2_pr/rppd.sym} 220 760 0 0 {name=R3 w=2u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 760 0 0 {name=R3 w=4u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 220 690 220 730 {lab=sb3}
 C {lab_pin.sym} 220 790 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {sink bias filter} 800 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R11 w=0.5u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R11 w=0.5u l=95u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -50 0 0 {name=l32 sig_type=std_logic lab=nsink}
 N 900 -30 900 -50 {lab=nsink}
 N 900 30 900 80 {lab=nsinkf}
-C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=CG model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=CG model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 140 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 900 80 0 1 {name=l34 sig_type=std_logic lab=nsinkf}
 T {about 100 kOhm with 2.4 pF,} 960 40 0 0 0.25 0.25 {}

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table window hold_edge sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition
+    namespace export read_table window hold_edge sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition value_at hold_edges sample_errors
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -764,6 +764,83 @@ proc measure::device_noise {flat ranked scope model gate ends} {
         lappend found [list $path $value]
     }
     return $found
+}
+
+# linear interpolation of values at time t
+proc measure::value_at {times values t} {
+    set count [Check value_at $times $values]
+    if {![string is double -strict $t]} {
+        error "measure: value_at got time '$t', not a number"
+    }
+    if {$count < 2 || $t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: value_at [format %.3g $t] s lies outside the data"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $times $i-1]
+            set v0 [lindex $values $i-1]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * double($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+}
+
+# start of every hold edge, the end of each complete track phase
+proc measure::hold_edges {times phase threshold} {
+    set edges {}
+    foreach candidate [track_phases $times $phase $threshold] {
+        lappend edges [hold_edge $times $phase [lindex $candidate 1]]
+    }
+    return $edges
+}
+
+# Output of a run and of its reference sampled at the first count hold edges
+# after from, as a list of {edge value reference difference}. Each sample is
+# the mean over width that ends lead before the edge, because the clock edge
+# moves the output within the last nanosecond. Both runs must hold at the
+# same moments within 0.05 ns.
+proc measure::sample_errors {run reference from count lead width} {
+    foreach name {run reference} {
+        foreach key {times values edges} {
+            if {![dict exists [set $name] $key]} {
+                error "measure: sample_errors has no $key in the $name"
+            }
+        }
+    }
+    if {!($width > 0) || !($lead >= 0)} {
+        error "measure: sample_errors needs a positive width and a lead of at least 0"
+    }
+    set later {}
+    foreach edge [dict get $run edges] {
+        if {$edge - $lead - $width > $from} {
+            lappend later $edge
+        }
+    }
+    if {[llength $later] < $count} {
+        error "measure: [llength $later] hold edges after [format %.2f [expr {$from * 1e9}]] ns, not $count"
+    }
+    set rows {}
+    foreach edge [lrange $later 0 $count-1] {
+        set match ""
+        foreach other [dict get $reference edges] {
+            if {abs($other - $edge) <= 0.05e-9} {
+                set match $other
+                break
+            }
+        }
+        if {$match eq ""} {
+            error "measure: the reference has no hold edge at [format %.2f [expr {$edge * 1e9}]] ns"
+        }
+        set to [expr {$edge - $lead}]
+        set value [Mean [dict get $run times] [dict get $run values] [expr {$to - $width}] $to]
+        set base [Mean [dict get $reference times] [dict get $reference values] [expr {$to - $width}] $to]
+        lappend rows [list $edge $value $base [expr {$value - $base}]]
+    }
+    return $rows
 }
 
 package provide measure 1.0
