@@ -3,10 +3,11 @@ GYRON input transconductor recovery from an input overload into S/H1
 .include ../design/sh.spice
 .include ../design/trim_code.spice
 
-* input levels in V and the s/h1 hold edges in ns. S/H1 holds on the fall of
-* phi2, about 1.6 ns after the clock rises, so with the clock below the input
-* arrives 1 ns after the hold edges at hold+period and hold+4*period.
-.param period=50n hold=56.6n
+* input levels in V and the first s/h1 hold edge. S/H1 holds on the fall of
+* phi2, which starts 56.2 to 56.3 ns into the run at 3.0 V and 56.1 ns at
+* 3.3 V (clkgen, schematic), so the input steps 1 ns after the hold edges at
+* hold+period and hold+4*period. The post script checks the timing again.
+.param period=50n hold={vdd < 3.15 ? 56.2n : 56.0n}
 .param quiet=0.95 overload=0.95
 
 vdda vdda 0 {vdd}

@@ -78,8 +78,10 @@ C {lab_pin.sym} 180 -80 0 0 {name=l21 sig_type=std_logic lab=ncas}
 C {sg13g2_pr/rppd.sym} 220 120 0 0 {name=R2 w=2u l=570u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 220 30 220 90 {lab=sb2}
 C {lab_pin.sym} 220 150 0 0 {name=l22 sig_type=std_logic lab=vssa}
-T {R2 lifts ncas for the} 180 230 0 0 0.25 0.25 {}
-T {degenerated output sink} 180 250 0 0 0.25 0.25 {}
+T {M2, M5 and M4 at two units, so that the} -100 230 0 0 0.25 0.25 {}
+T {M9 gates charge through half the impedance} -100 250 0 0 0.25 0.25 {}
+T {R2 lifts ncas for the} 180 270 0 0 0.25 0.25 {}
+T {degenerated output sink} 180 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M17 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 1 {name=l23 sig_type=std_logic lab=vssa}
 N 620 -30 620 -80 {lab=nsink}
@@ -115,8 +117,8 @@ N 900 30 900 80 {lab=nsinkf}
 C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=CG model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 140 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 900 80 0 1 {name=l34 sig_type=std_logic lab=nsinkf}
-T {about 100 kOhm with 2.4 pF,} 960 40 0 0 0.25 0.25 {}
-T {pole near 0.7 MHz} 960 60 0 0 0.25 0.25 {}
+T {about 50 kOhm with 1.2 pF, near 0.2 us} 960 40 0 0 0.25 0.25 {}
+T {with the diode, to start with nbias} 960 60 0 0 0.25 0.25 {}
 T {follower and rsil} 1200 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M8 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 0 0 1 {name=l35 sig_type=std_logic lab=vssa}
