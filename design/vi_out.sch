@@ -110,14 +110,14 @@ C {sg13g2_pr/rppd.sym} 220 760 0 0 {name=R3 w=4u l=190u model=rppd body=vssa spi
 N 220 690 220 730 {lab=sb3}
 C {lab_pin.sym} 220 790 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {sink bias filter} 800 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R11 w=0.5u l=95u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R11 w=0.5u l=47.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -50 0 0 {name=l32 sig_type=std_logic lab=nsink}
 N 900 -30 900 -50 {lab=nsink}
 N 900 30 900 80 {lab=nsinkf}
-C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=CG model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 110 0 0 {name=CG model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 140 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 900 80 0 1 {name=l34 sig_type=std_logic lab=nsinkf}
-T {about 50 kOhm with 1.2 pF, near 0.2 us} 960 40 0 0 0.25 0.25 {}
+T {about 25 kOhm with 0.6 pF, near 0.06 us} 960 40 0 0 0.25 0.25 {}
 T {with the diode, to start with nbias} 960 60 0 0 0.25 0.25 {}
 T {follower and rsil} 1200 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M8 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
