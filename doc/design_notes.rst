@@ -38,6 +38,12 @@ Transconductor noise, attempt 1
 Unequal fingers on a matched pair
    An edit gave ng=4 to one device of each matched pair in the output mirror only. It was found on reading the netlist and corrected.
 
+Slow start of the transconductor bias lines
+   After a 10 ns supply ramp vi reached 20 nA of its operating-point output only at 4.2 to 5.3 us (by-hand start-up deck with bias_gen and vi, input at 0.7 V, load at 1.5 V, every corner, schematic, 2026-12-23). The sink line was the cause. The node that feeds the filter (nsink) settled with about 0.63 us at ss_hot, because CG charged through R11 in series with the diode's own impedance of about 70 kOhm, while nbias was within 0.2 mV by 1.9 us. R11 went to 0.5/95 um and CG to 28 x 28 um, and the nbias diode, its PMOS mirror and M4 to two units, which halves the impedance through which the gate of M9 charges. The output then came within 20 nA at 1.73 to 1.93 us with the earlier bias_gen. With the faster bias_gen outputs the powerup bench read vi at 2.15 us at ss_hot, because the filter made the output sink M15 lag the fb sink M9 while both follow bias_gen's tail. R11 is now 0.5/47.5 um and CG 20 x 20 um, about 0.06 us with the diode, and powerup reads vi at 1.55, 1.54, 1.75 and 1.39 us at tt, ss_cold, ss_hot and ff_cold, and the converter ready at 1.67, 1.61, 1.85 and 1.52 us (powerup, 2026-12-23). vi_noise reads 32.65 nA at tt and 26.60 nA at ss_hot, against 32.17 and 26.17 nA with the 0.2 us filter and 32.02 and 26.12 nA before (vi_noise, schematic, 2026-12-23). vi_loop is unchanged within 0.2 deg.
+
+Overload recovery of the transconductor
+   After three samples at 0 V, 1 V below vcm, the output into S/H1 is 3.9 to 6.2 uA off at the first hold edge and still 1.3 to 2.2 uA off at the third (vi_overload, every corner, schematic, 2026-12-23). At ss_cold during the overload M8 is cut off, with its gate at 0.10 V and fb at 0.28 V. M9 runs in triode with 73 mV across it, and nbias falls by 33 mV, from 1.083 to 1.050 V. After the input returns the op-amp output needs about 22 ns to bring M8 back into conduction, and nbias then overshoots to 1.104 V and decays with about 0.23 us. A diagnostic copy with 10 nF on nbias reads 5.05 uA, 20.5 nA and 1.3 nA at the three edges against 3.93, 1.73 and 1.34 uA without it, so the second and third samples are the kick of nbias and the first is the recovery of the follower and op-amp from cut-off (by-hand copies of vi_overload, ss_cold, schematic, 2026-12-23). At 0 V the input asks more current through rsil than the four-unit sink carries (41 against 35 uA at ss_cold). The faster bias lines above leave the figure at 4.7 to 6.8 uA, because the sample comes 48 ns after the return, so the kick must be about 100 times smaller rather than faster.
+
 Clock generator and comparator
 ------------------------------
 
