@@ -9,9 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic layouts plots sim trim-sweep test check clean
+.PHONY: all netlists logic layouts plots sim sim-transistor-logic trim-sweep test check clean
 
 all: netlists logic layouts
 
@@ -23,7 +25,7 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-logic: build/logic/correct_2.spice
+logic: build/logic/correct_2.spice build/logic/correct_2.vvp build/logic/correct_2_pins.spice
 
 layouts: $(LAYOUTS) build/extracted/sh_core_merged.spice
 
@@ -64,9 +66,25 @@ build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
 build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl
 	tclsh logic/verilog2spice.tcl $< $(KIT_CELLS) correct_$* $@
 
+.SECONDARY: build/logic/correct_2.v
+
+# icarus warns about every ifnone path of the kit models, so its output goes to a log
+build/logic/correct_2.vvp: logic/correct_cosim.v build/logic/correct_2.v $(CELL_VERILOG)
+	iverilog -o $@ -s correct_cosim $^ >build/logic/correct_2.vvp.log 2>&1 || { cat build/logic/correct_2.vvp.log; exit 1; }
+
+# kit liberty per logic supply of the corners (vddd 1.08, 1.2 and 1.32 V)
+build/logic/correct_%_pins.spice: build/logic/correct_%.spice logic/pin_loads.tcl
+	tclsh logic/pin_loads.tcl $< $(KIT_CELLS) correct_$* $@ \
+		1.08 $(LIBERTY)_slow_1p08V_125C.lib 1.2 $(LIBERTY)_typ_1p20V_25C.lib 1.32 $(LIBERTY)_fast_1p32V_m40C.lib
+
 sim: all
 	signoff sim signoff/gyron.toml adc --corner tt
 	@cat build/signoff/gyron.sim.adc/spec/adc/tt/post.log
+
+# the adc bench with the correction logic in transistors, too long for CI
+sim-transistor-logic: all
+	signoff sim signoff/gyron.toml adc --corner ss_cold --at transistor_logic=1
+	@cat build/signoff/gyron.sim.adc/spec/adc/ss_cold_transistor_logic_1.0/post.log
 
 trim-sweep: netlists
 	signoff sim signoff/gyron.toml trim --corner tt --at trim_span=1

@@ -6,6 +6,12 @@
 .include trim_code.spice
 
 .subckt adc3 vdda vssa vddd vin vcm clk rst_n code0 code1 code2
+xanalog vdda vssa vddd vin vcm clk clkd lo1_d hi1_d lo2_d hi2_d bit3_d adc3_analog
+xlogic clkd rst_n lo1_d lo2_d hi1_d hi2_d bit3_d code0 code1 code2 vddd vssa correct_2
+.ends adc3
+
+* every block but the correction logic, up to the level shifters' outputs
+.subckt adc3_analog vdda vssa vddd vin vcm clk clkd lo1_d hi1_d lo2_d hi2_d bit3_d
 xbias vdda vssa ib_opamp ib_vi ib_sh1 ib_mirror1 ib_dac1 ib_sh2 ib_mirror2 ib_dac2 ib_sh3 ib_spare bias_gen
 xclock vdda vssa clk phi1 phi1b phi2 phi2b stb1 stb2 clkgen
 xtrim vdda vssa trim0 trim1 trim2 trim3 trim4 trim_tie
@@ -24,6 +30,4 @@ xshift_lo2 vdda vddd vssa lo2 lo2_d level_down
 xshift_hi2 vdda vddd vssa hi2 hi2_d level_down
 xshift_bit3 vdda vddd vssa bit3 bit3_d level_down
 xshift_clock vdda vddd vssa phi1 clkd level_down
-
-xlogic clkd rst_n lo1_d lo2_d hi1_d hi2_d bit3_d code0 code1 code2 vddd vssa correct_2
-.ends adc3
+.ends adc3_analog

@@ -139,20 +139,21 @@ test sh-lin-short {a run with too few hold phases fails} -body {
 
 # whole-circuit ramp
 
-proc adc_trace {order} {
+proc adc_trace {order {start 20}} {
     set period 50e-9
     set first 5.5e-9
     set lines {}
-    for {set step 0} {$step <= 3550} {incr step} {
+    set last [expr {int(($first + ($start + 50) * $period) / 1e-9)}]
+    for {set step 0} {$step <= $last} {incr step} {
         set t [expr {$step * 1e-9}]
         # sample whose code the output register shows at t
         set shown [expr {int(floor(($t - $first - 2e-9) / $period)) - 2}]
-        if {$shown < 20} {
+        if {$shown < $start} {
             set code 0
-        } elseif {$shown <= 60} {
-            set code [expr {min(7, int(($shown - 20) * 8 / 41.0))}]
+        } elseif {$shown <= $start + 40} {
+            set code [expr {min(7, int(($shown - $start) * 8 / 41.0))}]
         } else {
-            set code [expr {$shown >= 64 ? 7 : 0}]
+            set code [expr {$shown >= $start + 44 ? 7 : 0}]
         }
         set row {}
         foreach bit $order {
@@ -164,17 +165,40 @@ proc adc_trace {order} {
 }
 
 test adc-clean {an ideal 3-bit trace has no faults} -body {
-    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2}]] {SIGNOFF_VDDD 1.2}]
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2}] adc_start.txt "20\n"] {SIGNOFF_VDDD 1.2}]
     list [lindex $result 0] [figure [lindex $result 1] faults] [figure [lindex $result 1] latency_misses]
 } -result {0 0 0}
 
+test adc-late-start {the ramp start comes from the run} -body {
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2} 40] adc_start.txt "40\n"] {SIGNOFF_VDDD 1.2}]
+    list [lindex $result 0] [figure [lindex $result 1] faults]
+} -result {0 0}
+
+test adc-start-mismatch {a trace read with the wrong ramp start shows faults} -body {
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2} 40] adc_start.txt "20\n"] {SIGNOFF_VDDD 1.2}]
+    expr {[figure [lindex $result 1] faults] > 0}
+} -result 1
+
 test adc-swapped-bits {bits written in the wrong order show as faults} -body {
-    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {2 1 0}]] {SIGNOFF_VDDD 1.2}]
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {2 1 0}] adc_start.txt "20\n"] {SIGNOFF_VDDD 1.2}]
     expr {[figure [lindex $result 1] faults] > 0}
 } -result 1
 
 test adc-missing {a missing code file fails} -body {
-    lindex [run_post adc.tcl {} {SIGNOFF_VDDD 1.2}] 0
+    lindex [run_post adc.tcl [list adc_start.txt "20\n"] {SIGNOFF_VDDD 1.2}] 0
 } -result 1
+
+test adc-missing-start {a missing ramp start fails} -body {
+    lindex [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2}]] {SIGNOFF_VDDD 1.2}] 0
+} -result 1
+
+test adc-garbled-start {a ramp start that is not a count fails} -body {
+    lindex [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2}] adc_start.txt "40.5\n"] {SIGNOFF_VDDD 1.2}] 0
+} -result 1
+
+test adc-exponent-start {a ramp start written with an exponent is read} -body {
+    set result [run_post adc.tcl [list adc_codes.txt [adc_trace {0 1 2} 40] adc_start.txt "4.000000000e+01\n"] {SIGNOFF_VDDD 1.2}]
+    list [lindex $result 0] [figure [lindex $result 1] faults]
+} -result {0 0}
 
 cleanupTests

@@ -4,7 +4,13 @@ source [file join [file dirname [info script]] .. lib codes.tcl]
 set period 50e-9
 set first 5.5e-9
 set latency 2
-set start 20
+set handle [open [file join $::env(SIGNOFF_DIR) adc_start.txt] r]
+set start [string trim [read $handle]]
+close $handle
+if {![string is double -strict $start] || $start < 0 || $start != round($start)} {
+    error "adc: ramp start '$start' is not a cycle count"
+}
+set start [expr {round($start)}]
 set marker [expr {$start + 44}]
 
 set rows [measure::read_table [file join $::env(SIGNOFF_DIR) adc_codes.txt] 6]

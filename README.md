@@ -61,8 +61,9 @@ The converter's full scale is one DAC unit current. In volts it is the input aga
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells into build/netlist, maps the correction logic onto sg13g2_stdcell (build/logic/correct_2.spice), draws sh_core and dac in Magic (build/layout) and extracts sh_core for simulation |
+| `make` | netlists the xschem leaf cells into build/netlist, maps the correction logic onto sg13g2_stdcell (build/logic/correct_2.spice, and for Icarus build/logic/correct_2.vvp with the cells' input pin loads in build/logic/correct_2_pins.spice), draws sh_core and dac in Magic (build/layout) and extracts sh_core for simulation |
 | `make sim` | runs the whole circuit at tt and prints its codes |
+| `make sim-transistor-logic` | runs the whole circuit at ss_cold with the correction logic in transistors in place of Icarus, outside CI |
 | `make check` | the test command: the Tcl tests, then `signoff run` on every configuration in signoff/ |
 | `make trim-sweep` | the first-stage gain at trim codes -16, +4 and +15 against the square-root law, outside CI |
 | `make plots` | the pictures of the layouts and of the redrawn schematics in doc/ |
@@ -80,6 +81,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 | KLayout | 0.30 (Python module in $PYTHON_EXE) | EXTBlock layer over rppd, layout pictures |
 | ImageMagick | 7.1 | schematic pictures |
 | Yosys | 0.69 with read_slang | synthesis of logic/correct.sv |
+| Icarus Verilog | 13.0 | gate-level correction logic in the whole-circuit bench (ngspice d_cosim) |
 | Tcl | 8.6 with tcltest | measurement procs, post scripts, tests, layout scripts, netlist conversion |
 | IHP SG13G2 PDK | 0.3.0 in $PDK_ROOT | models, xschem symbols, device generators, standard cells |
 | GNU make | 4.4 | build |
