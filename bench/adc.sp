@@ -5,7 +5,7 @@ GYRON 3-bit demonstrator, ramp and latency marker
 
 .param period=50n first=5.5n
 .param span=0.625 vmid=1.0 start=40
-.param transistor_logic=0
+.param transistor_logic=0 logic_cells={transistor_logic}
 .csparam start={start}
 
 * supplies ramp up in 10 ns from zero, so the run is a power-up and needs no
@@ -37,7 +37,7 @@ rcommon common_source vcm 50
 * models, behind bridges at the level shifters' outputs, which keep the
 * cells' input pins as load. make sim-transistor-logic runs the logic cells
 * in transistors.
-.if (transistor_logic == 1)
+.if (logic_cells == 1)
 xadc vdda 0 vddd vin vcm clk rst_n code0 code1 code2 adc3
 .else
 xanalog vdda 0 vddd vin vcm clk clkd lo1_d hi1_d lo2_d hi2_d bit3_d adc3_analog
