@@ -311,6 +311,20 @@ Residue off by up to 17 % after a metastable start
    The entries above blamed the settling of mirror2x, and a run with ammeters showed otherwise. The operating point of the first-stage decks could leave a comparator latch metastable (q and qb at 1.28 V, lo and lob both at 2.69 V at ss_hot). That opens both switches of a DAC unit, so the unit carries no current and its mirror drain rises to vdda. At the first decision the drain falls by about 0.9 V and pulls the DAC reference gate vbp down by 132 mV through the gate-drain capacitance of the 10/22 um unit devices, and the reference needs hundreds of nanoseconds to recover. Both units gave 47.1, 44.0 and 41.7 uA instead of 34.4 uA in samples 3, 5 and 7, while S/H1 and mirror2x stayed linear with a slope of 2.000 (by-hand gain deck with ammeters, ss_hot, schematic, 2026-12-22). The dac alone, started with both switches open, gave 25.3 uA at 30 ns and 21.9 uA at 400 ns against 20.0 uA from a decided start (by-hand deck, ss_hot). Because every change of circuit or trim code moved the solver's path to the operating point, the error also broke the trim law at codes +4 and -16 and made the gain bench react to unrelated edits.
    The first-stage decks now start every latch decided with .ic, and the code was chosen again at tt (+9, from +6 chosen on the broken bench). The trim bench reads -0.0757 % at tt, and the gain bench -0.1883 % at ss_hot, +0.2244 % at ss_cold and -0.1157 % at ff_cold (extracted sh_core and dac, 2026-12-22). The adc bench starts from a supply ramp and needs no .ic.
 
+Trim law over the span
+   make trim-sweep reads the first-stage gain error at codes -16, +4 and +15 against the square-root law drawn through the committed code +8 (-0.091 %), each in a power-up run of the trim deck (trim, tt, extracted sh_core, drawn dac with the 20 uA reference, schematic mirror2x, 2026-12-23).
+
+   ======  ============  =====================
+   Code    Gain error    Square-root law
+   ======  ============  =====================
+   -16     -4.794 %      -4.851 %
+   +4      -0.917 %      -0.868 %
+   +8      -0.091 %      (reference)
+   +15     +1.115 %      +1.256 %
+   ======  ============  =====================
+
+   The largest deviation from the law is 0.14 % at +15. Against the untrimmed gain error of -1.669 % (gain, tt, 2026-12-23) the codes -16 and +15 move the gain by -3.18 % and +2.83 %, where the law gives -3.25 % and +2.96 %. The codes +4 and -16 that broke by 12 to 17 % before the latches started decided now follow the law.
+
 Latency marker one code low at ss_cold
    With noise attempt 3 in the S/H and without CF in the transconductor, the whole circuit read every ramp code in order at ss_cold, but the marker sample read 6 where 7 is due (adc, ss_cold, drawn sh_core and dac, 2026-12-22, marker codes 0 0 0 6 7 7 7). tt, ss_hot and ff_cold read faults = 0.
    A by-hand copy of that run, identical up to 3.36 us and saving node voltages only, gave the same codes. The marker edge comes at 3161 ns while S/H1 holds, and S/H1 tracks it from 3183.1 to 3206.5 ns. Before the edge the follower M8 was cut off. Its gate sat at 0.17 V and was still falling, below fb at 0.38 V, so the op-amp output had run towards the rail. After the edge the op-amp output rose at about 46 V/us, M8 conducted again only from about 3178 ns, and fb reached 1.317 V at the hold edge of S/H1, against 1.625 V when settled. By the static transfer of vi that is 13.0 uA of the 25.6 uA due. Both 1.5-bit stages chose their top segment and the last comparator decided 0, which places the held current between 10.8 and 13.1 uA (code 6 with the 17.47 uA DAC unit of ss_cold). The next sample found vi settled and read 7. S/H1 held what vi delivered, and the residues were not the cause.
@@ -331,6 +345,12 @@ Latency marker one code low at ss_cold
    adc reads faults = 0 with the four-unit sinks at ss_cold and tt (marker codes 0 0 0 7 7 7 7 at both, 2026-12-22). The same by-hand deck as above, with the S/H netlists of the failing run and only the sinks changed, also reads faults = 0 at ss_cold, and with the three-unit sinks on the later S/H netlists the marker still reads 6, so the mend is in vi alone. With four units the lower ramp transitions at ss_cold come one sample earlier (first code 1 at ramp sample 8 against 9), while the upper ones stay. The cause was not established.
    At ss_hot and ff_cold the runs with the four-unit sinks stopped with timestep too small at rst_n, at 3.36 us and 0.53 us (adc, S/H netlists of the later acquisition work, 2026-12-22). On the same netlists the three-unit vi completed at ff_cold with faults = 0, and so did the four-unit vi on the S/H netlists of the failing run (by-hand copies, 2026-12-22). At the ff_cold stop rst_n sat at 0.61 uV, near vntol, and the step failed at a falling clock edge during bias start-up. With the reset fed through 50 ohm in place of 1 kOhm the ff_cold deck completed with faults = 0, while the ss_hot deck stopped at the same 3.36 us, now at node clk, just before a rising clock edge. The three-unit vi was not run at ss_hot on these netlists. Both stops are open.
    Two slow effects in vi remain open. The kick of nbias leaves a tail in the output. After the 1.25 V fall the vi-alone deck reads 31.5 uA at 20 ns and is still 1.5 uA from its DC value 145 ns later (ss_cold, four-unit sinks). The bias lines of vi also start slowly, because CG charges through R11 and the gate of M9 through the nbias diode. After a 10 ns supply ramp, with the input held at 0.7 V and the other outputs of bias_gen unloaded, vi alone at ss_cold is 3.0 uA from its final output at 2.0 us and 0.18 uA at 3.5 us with three-unit sinks, and 4.1 and 0.26 uA with four. In the whole circuit nbias is within 3 mV of its final value from 1.5 us on, and nsinkf was not saved there.
+
+Missing code at ss_hot with the ramp from 1.0 us
+   With the default trtol the ramp at ss_hot read code 1 missing (adc, ss_hot, 2026-12-23), because the converter was not ready. At 1.01 us, the 20th cycle, the two DAC units of block 1 carried 12.65 uA against 34.41 uA at the end of the run, and vi stood 9.8 uA above its settled transfer (copy of the adc bench with 0 V ammeters between vi, S/H1, S/H2 and S/H3, ss_hot, drawn sh_core and dac, 2026-12-23). The other corners were as far off. The ramp now starts after 40 cycles (2.0 us), and the power-up mends in the DAC, bias_gen and vi_out (entries "DAC gate line slow at power-up", "Slow tail of the output gate line" and "Slow start of the transconductor bias lines") make the converter ready within 1.85 us at every corner. The stops at rst_n came with trtol=20, which the bench no longer sets.
+
+Whole-circuit run over its CPU line with the logic in transistors
+   With the default trtol the 4.5 us run took 24.0 minutes at ss_hot (adc, 2026-12-23) and 28.6 minutes at ss_cold (by-hand copy of the adc deck at -20 C), about 41 to 47 ms a time point over about 35,000 points. The correction logic now runs as its synthesised gate-level netlist in Icarus (ngspice d_cosim) behind bridges at the level shifters' outputs, which switch at vddd/2 and load the shifters with the cells' input pin capacitance from the kit's Liberty at each logic supply. Every analog block stays in transistors. The bench then takes 16.0 to 18.6 minutes a corner, about 25 ms a point, and reads the same ramp and marker codes as the transistor logic at ss_hot and ss_cold (adc, every corner, 2026-12-23, before the power-up mends). Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, so the deck sets xtrtol=7, which keeps the default. make sim-transistor-logic runs the transistor logic at ss_cold outside CI.
 
 Whole-circuit run stops at ss_hot
    With the four-unit sinks in vi_out and the separate vref divider in sh_bias, the adc run at ss_hot stopped with timestep too small at rst_n at 1.26 us (by-hand copy of the adc run, drawn sh_core and dac, 2026-12-22). Copies of it changed in one thing each stopped as well: the reset through 50 ohm in place of 1 kOhm at 1.01 us, 10 pF on the reset line in place of 1 pF at 1.01 us, abstol=1e-10 with vntol=1e-5 at 1.26 us, the same with the 50 ohm reset at 1.26 us, and maxord=2 at 1.26 us. Every stop lies about 4 ns after a rising clock edge, at rst_n. With trtol at its default of 7 in place of 20 the run completed in 24 minutes and read the ramp codes 0 0 0 0 2 2 2 2 2 2 2 2 3 ..., with code 1 missing (faults = 1), and the marker correctly (by-hand copies, ss_hot, 2026-12-23). A copy with the step limit at 0.1 ns was stopped unfinished after 21 minutes. The cause of the stops and of the missing code is open.

@@ -30,7 +30,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - Square-law pairs keep the square-root gain law, -3.25 % to +2.96 %.
      - trim bench at codes -16 and +15 at tt; row gain_trimmed
-     - open: the break at -16 and +4 came from a metastable start of the bench, now removed; make trim-sweep was not run on the current circuit
+     - closed: make trim-sweep reads -4.794 %, -0.917 % and +1.115 % at codes -16, +4 and +15 against -4.851 %, -0.868 % and +1.256 % by the square-root law through the committed code (trim, tt, 2026-12-23)
    * - R4
      - A +-0.45 V hold-node swing turned one half of each transmission gate off and bent the feed-through with the signal (0.27 %).
      - serious
@@ -78,7 +78,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - minor
      - The square-root span is the 32-code reading of +-3.2 %.
      - trim bench at codes -16 and +15 at tt
-     - open: make trim-sweep was not run on the current circuit
+     - closed: codes -16 and +15 move the gain by -3.18 % and +2.83 % about code 0 against -3.25 % and +2.96 % by the law (make trim-sweep, tt, 2026-12-23)
    * - S1
      - A constant-gm bias follows 1/(mobility R^2), so the 20 uA DAC unit spans about 15 to 26 uA over temperature and the S/H tail nearly steers fully at -20 C. Block benches fed with an ideal 10 uA hid it.
      - serious
