@@ -209,3 +209,34 @@ C {lab_pin.sym} 400 230 0 0 {name=l69 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 500 170 0 0 {name=l70 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 500 230 0 0 {name=l71 sig_type=std_logic lab=vssa}
+T {gate clamp} 800 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 420 0 0 {name=M18 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 420 0 1 {name=l80 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 920 390 0 1 {name=l81 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 880 420 0 0 {name=l82 sig_type=std_logic lab=ibias}
+N 920 450 920 500 {lab=vclamp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 530 0 0 {name=M19 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 530 0 1 {name=l83 sig_type=std_logic lab=vssa}
+N 880 530 880 500 {lab=vclamp}
+N 880 500 920 500 {lab=vclamp}
+C {lab_pin.sym} 880 500 0 0 {name=l84 sig_type=std_logic lab=vclamp}
+N 920 560 920 600 {lab=cla}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 630 0 0 {name=M20 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=l85 sig_type=std_logic lab=vssa}
+N 880 630 880 600 {lab=cla}
+N 880 600 920 600 {lab=cla}
+N 920 660 920 700 {lab=clb}
+C {sg13g2_pr/rppd.sym} 920 730 0 0 {name=R12 w=2u l=200u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 760 0 0 {name=l86 sig_type=std_logic lab=vssa}
+T {one unit puts the foot of the stack} 960 720 0 0 0.25 0.25 {}
+T {at the triode edge of M9} 960 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 530 0 0 {name=M21 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 530 0 1 {name=l87 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1080 530 0 0 {name=l88 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 1120 500 0 1 {name=l89 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1120 560 0 1 {name=l90 sig_type=std_logic lab=gate}
+T {keeps the follower conducting} 960 790 0 0 0.25 0.25 {}
+T {when the input falls below the range} 960 810 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=l91 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 1000 430 0 0 {name=l92 sig_type=std_logic lab=vssa}
