@@ -66,7 +66,7 @@ N 20 -30 20 -80 {lab=nbias}
 N -20 0 -20 -80 {lab=nbias}
 N -20 -80 20 -80 {lab=nbias}
 C {lab_pin.sym} -20 -80 0 0 {name=l18 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=R1 w=4u l=95u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=R1 w=4u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 20 30 20 90 {lab=sb1}
 C {lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -106,7 +106,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 200 660 0 0 {name=M4 l=8u w=160u ng=2 m=1 model=s
 C {lab_pin.sym} 220 660 0 1 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 180 660 0 0 {name=l30 sig_type=std_logic lab=nbias}
 N 220 630 220 600 {lab=pcas}
-C {sg13g2_pr/rppd.sym} 220 760 0 0 {name=R3 w=4u l=95u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 760 0 0 {name=R3 w=4u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 220 690 220 730 {lab=sb3}
 C {lab_pin.sym} 220 790 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {sink bias filter} 800 -160 0 0 0.4 0.4 {}
@@ -127,24 +127,17 @@ N 1320 -30 1320 -80 {lab=drain}
 C {lab_pin.sym} 1320 -80 0 1 {name=l37 sig_type=std_logic lab=drain}
 N 1320 30 1320 120 {lab=fb}
 C {lab_pin.sym} 1320 120 0 0 {name=l38 sig_type=std_logic lab=fb}
-C {sg13g2_pr/rsil.sym} 1460 180 0 0 {name=R5 w=1u l=3637u model=rsil body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1460 180 0 0 {name=R5 w=1u l=3647u model=rsil body=vssa spiceprefix=X b=0 m=1}
 N 1320 120 1460 120 {lab=fb}
 N 1460 120 1460 150 {lab=fb}
 C {lab_pin.sym} 1460 210 0 0 {name=l39 sig_type=std_logic lab=vcm}
-T {25 kOhm and 0.8 % long, which} 1480 150 0 0 0.25 0.25 {}
-T {sets full_scale_v to 0.5006 V at tt} 1480 170 0 0 0.25 0.25 {}
+T {25 kOhm, 1.1 % long against} 1480 150 0 0 0.25 0.25 {}
+T {the output conductance of M9} 1480 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 320 0 0 {name=M9 l=8u w=320u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 320 0 1 {name=l40 sig_type=std_logic lab=vssa}
-N 1320 190 1320 120 {lab=fb}
-N 1320 250 1320 290 {lab=fbc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 220 0 0 {name=M22 l=1u w=160u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 220 0 1 {name=l93 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1280 220 0 0 {name=l94 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 1320 270 0 1 {name=l95 sig_type=std_logic lab=fbc}
-T {cascode, so that the swing of fb} 1340 240 0 0 0.25 0.25 {}
-T {does not reach nbias through M9} 1340 260 0 0 0.25 0.25 {}
+N 1320 290 1320 120 {lab=fb}
 C {lab_pin.sym} 1280 320 0 0 {name=l41 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/rppd.sym} 1320 440 0 0 {name=R6 w=8u l=95u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 440 0 0 {name=R6 w=8u l=190u model=rppd body=vssa spiceprefix=X b=0 m=1}
 N 1320 350 1320 410 {lab=sf}
 C {lab_pin.sym} 1320 470 0 0 {name=l42 sig_type=std_logic lab=vssa}
 T {four units of nbias, so that the follower} 1400 330 0 0 0.25 0.25 {}
@@ -236,7 +229,7 @@ N 920 660 920 700 {lab=clb}
 C {sg13g2_pr/rppd.sym} 920 730 0 0 {name=R12 w=2u l=200u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 760 0 0 {name=l86 sig_type=std_logic lab=vssa}
 T {one unit puts the foot of the stack} 960 720 0 0 0.25 0.25 {}
-T {near the bottom of the sink range} 960 740 0 0 0.25 0.25 {}
+T {at the triode edge of M9} 960 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 530 0 0 {name=M21 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 530 0 1 {name=l87 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1080 530 0 0 {name=l88 sig_type=std_logic lab=vclamp}
@@ -247,27 +240,3 @@ T {when the input falls below the range} 960 810 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l91 sig_type=std_logic lab=vclamp}
 C {lab_pin.sym} 1000 430 0 0 {name=l92 sig_type=std_logic lab=vssa}
-T {fb cascode bias} 1700 330 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 420 0 0 {name=M23 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 420 0 1 {name=l96 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1720 390 0 1 {name=l97 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1680 420 0 0 {name=l98 sig_type=std_logic lab=ibias}
-N 1720 450 1720 500 {lab=vcasc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 530 0 0 {name=M24 l=1u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 530 0 1 {name=l99 sig_type=std_logic lab=vssa}
-N 1680 530 1680 500 {lab=vcasc}
-N 1680 500 1720 500 {lab=vcasc}
-C {lab_pin.sym} 1680 500 0 0 {name=l100 sig_type=std_logic lab=vcasc}
-N 1720 560 1720 600 {lab=csb}
-C {sg13g2_pr/rppd.sym} 1720 630 0 0 {name=R13 w=2u l=215u model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 660 0 0 {name=l101 sig_type=std_logic lab=vssa}
-T {one unit, so that M9 keeps about 0.14 V} 1760 620 0 0 0.25 0.25 {}
-T {at -1.25 FS at ss_cold} 1760 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 470 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 440 0 0 {name=l102 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 1800 500 0 0 {name=l103 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1880 530 0 0 {name=CC model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1880 500 0 0 {name=l104 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 1880 560 0 0 {name=l105 sig_type=std_logic lab=vssa}
-T {keeps the noise of M23 and R13} 1920 520 0 0 0.25 0.25 {}
-T {off the cascode gate in band} 1920 540 0 0 0.25 0.25 {}
