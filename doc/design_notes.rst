@@ -40,7 +40,7 @@ Recovery from an input overload
 
    The gate clamp M21 (an NMOS follower from vdda) holds the op-amp output above a level set by the one-unit stack M18, M19, M20 and R12, so M8 keeps conducting. A clamp current inside the range only loads the op-amp output and is absorbed by the loop. Against the same sweep without the clamp, the output differs by 2.1, 16.5, 12.9 and 48.6 nA at vin = 0.37 V (-1.25 FS of the ramp) at ss_cold, tt, ss_hot and ff_cold, and by at most 7.8 nA from 0.40 V up. With the clamp fb is back within 0.2 mV at the first hold edge, but it still falls to 0.27 V, and nbias takes nearly the same kick. vi_overload then read 3331, 2421, 3107 and 3845 nA at tt, ss_cold, ss_hot and ff_cold, vi_noise 32.68 and 26.61 nA at tt and ss_hot, vi_loop 97.2, 100.7, 97.7 and 62.0 deg, and powerup 1.75 us for vi at ss_hot. A clamp that would also keep M9 in saturation does not fit, because the triode edge of M9 lies inside the range at ss_cold. A stiffer clamp level (fb held at 0.31 V) already added 85 nA at vin = 0.37 V, since the op-amp output must sink several hundred microamperes at the clamp. The first clamp device (80/1 um) left the tt bench without an operating point (trouble at clk), and 40/1 um converges.
 
-   The cascode M22 (160/1 um) between fb and M9 held the drain of M9 at about 0.26 V while fb swung, so the swing no longer reached nbias through M9. R1, R3 and R6 went from 190 to 95 um to give the cascode its headroom, and the drain of M9 then moved by 6 mV from vin = 0.95 V down to 0.37 V (DC sweep, ss_cold). The cascode gate came from a one-unit stack (PMOS unit, 40/1 um diode, 215 um of rppd). vi_overload read 761, 637, 1899 and 671 nA, with the low side at 0.6 to 0.8, 0.3 to 0.5 and 0.2 to 0.3 uA at the three edges, and the high side led at ss_hot with -1.9 uA at the first edge, where the op-amp output still sits at the rail of 3.0 V. vi_noise read 34.1 and 29.32 nA at tt and ss_hot, because the noise of the PMOS unit reached the output through the capacitance on the fb side of M9 (10.9 nA at ss_hot). A 30 x 30 um or 20 x 20 um cap_cmim on the cascode gate gave 32.12 and 26.21 nA, but the gate then recovered more slowly from its own kick (1003 against 637 nA at ss_cold, 2222 nA at ss_hot), and the tt bench found no operating point (trouble at clk) with either capacitor. The cascode was therefore taken out again. A cascode bias that is quiet without a capacitor, and a clamp for the op-amp output at the upper rail, are the next steps.
+   The cascode M22 (160/1 um) between fb and M9 held the drain of M9 at about 0.26 V while fb swung, so the swing no longer reached nbias through M9. R1, R3 and R6 went from 190 to 95 um to give the cascode its headroom, and the drain of M9 then moved by 6 mV from vin = 0.95 V down to 0.37 V (DC sweep, ss_cold). The cascode gate came from a one-unit stack (PMOS unit, 40/1 um diode, 215 um of rppd). vi_overload read 761, 637, 1899 and 671 nA, with the low side at 0.6 to 0.8, 0.3 to 0.5 and 0.2 to 0.3 uA at the three edges, and the high side led at ss_hot with -1.9 uA at the first edge, where the op-amp output still sits at the rail of 3.0 V. vi_noise read 34.1 and 29.32 nA at tt and ss_hot, because the noise of the PMOS unit reached the output through the capacitance on the fb side of M9 (10.9 nA at ss_hot). A 30 x 30 um or 20 x 20 um cap_cmim on the cascode gate gave 32.12 and 26.21 nA, but the gate then recovered more slowly from its own kick (1003 against 637 nA at ss_cold, 2222 nA at ss_hot), and the tt bench found no operating point (trouble at clk) with either capacitor. Four units in the cascode bias without a capacitor still gave 33.78 and 28.66 nA. The cascode was therefore taken out again. A cascode bias that is quiet without a capacitor, and a clamp for the op-amp output at the upper rail, are the next steps.
 
 Unequal fingers on a matched pair
    An edit gave ng=4 to one device of each matched pair in the output mirror only. It was found on reading the netlist and corrected.
