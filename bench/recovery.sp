@@ -82,12 +82,6 @@ alterparam probe_lo = $probe_lo
 alterparam probe_hi = $probe_hi
 reset
 
-* the operating point is a 6 us power-up from a 10 ns supply ramp with the
-* clock held low, so it does not depend on the solver's path, which moved
-* with every circuit change and once found no point at all. The dc sweeps above run
-* before it and keep the solver's own point.
-optran 0 0 0 1n 6u 10n
-
 * the repeats of samples 3 and 6 place the levels after the overranges and
 * decide whether samples 13 to 18 are needed
 stop when time = 355n

@@ -63,6 +63,10 @@ xwire_residue residue 0 cparasitic C=50f
 .tran 0.02n 440n 150n
 .control
 save i(vmeter) i(vresidue) v(phi1) v(phi2) v(mark)
+
+* the operating point is a 6 us power-up from a 10 ns supply ramp with the
+* clock held low, because the solver's own point failed at ss_cold
+optran 0 0 0 1n 6u 10n
 run
 wrdata sh_acq.txt i(vmeter) v(phi2) v(phi1) i(vresidue) v(mark)
 .endc
