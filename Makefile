@@ -63,7 +63,7 @@ build/logic/correct_%.v: logic/correct.sv logic/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp STAGES=$* OUT=build/logic/correct_$* yosys -q -l build/logic/correct_$*.log -c logic/synth.tcl
 
-build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl
+build/logic/correct_%.spice: build/logic/correct_%.v logic/verilog2spice.tcl logic/pin_loads.tcl
 	tclsh logic/verilog2spice.tcl $< $(KIT_CELLS) correct_$* $@
 
 .SECONDARY: build/logic/correct_2.v

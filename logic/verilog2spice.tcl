@@ -24,19 +24,9 @@ proc net {text} {
 }
 
 # kit port order
+source [file join [file dirname [info script]] pin_loads.tcl]
 set handle [open $kit r]
-set ports [dict create]
-set card ""
-foreach line [split [read $handle] \n] {
-    if {[string match +* $line]} {
-        append card " " [string range $line 1 end]
-        continue
-    }
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $card -> cell pins]} {
-        dict set ports [string tolower $cell] [regexp -all -inline {\S+} $pins]
-    }
-    set card $line
-}
+set ports [pin_loads::subcircuits [read $handle]]
 close $handle
 
 set handle [open $verilog r]
