@@ -60,13 +60,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - A 16 ns window at the slow corners, acquisition budgeted at 15 ns after a three-times-full-scale overload.
      - bench sh_acq with the overload during hold; rows sh_acquisition, gain_trimmed
-     - open: 23.2 to 23.9 ns at every corner on the corrected bench
+     - open: 18.40, 19.89, 22.81 and 16.55 ns at tt, ss_cold, ss_hot and ff_cold after seven recorded attempts (sign-off run in a fresh clone, 2026-12-23)
    * - R9
      - The CPU caps did not add up to the 30-minute aim of CI.
      - serious
      - A 50-cycle whole-circuit run, the other benches under 12 minutes per corner, real times recorded.
      - CPU times in the README
-     - open: the whole circuit took about 47 minutes a corner in CI on 2026-12-22
+     - open: .ci/run took 38.5 minutes (sign-off run in a fresh clone, 2026-12-23)
    * - R10
      - bias_gen had eight outputs for nine bias ports.
      - minor
@@ -120,13 +120,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - fatal for model_sndr
      - Small capacitance at x, compensation away from x, no unsuppressed bias devices on the held voltage, a hold-node band no wider than acquisition needs, the largest pair overdrive, and gate area that keeps flicker below thermal noise in the output devices. S/H budget 25 nA.
      - row sh_noise at every corner, attempt 3 in the design notes
-     - open: 51.3 to 86.6 nA on the drawn core after acquisition attempt 4 widened the track band (44.3 to 71.2 nA at attempt 3, schematic); the floor at the sizes of attempt 3 is 18 to 31 nA
+     - open: out of reach after three recorded attempts, 51.3 to 86.6 nA on the drawn core (sign-off run in a fresh clone, 2026-12-23); the floor at the sizes of attempt 3 is 18 to 31 nA
    * - R14
      - The noise band was chosen below what acquisition needs (f_n of 65 MHz at ss_hot settles one pole to 0.1 % in 27 ns).
      - serious
      - f_n follows from acquisition, the track response is shaped toward critical damping, and the budgets use f_n near 115 MHz.
      - sh_noise prints f_3dB and f_n beside the figure; row sh_acquisition
-     - open: f_n is 82.3 to 184.7 MHz after acquisition attempt 4, and sh_acquisition is met at tt only (19.70 ns) and missed at ss_cold, ss_hot and ff_cold (20.44 to 23.67 ns)
+     - open: f_n is 82.3 to 184.7 MHz after acquisition attempt 4, and sh_acquisition reads 18.40, 19.89, 22.81 and 16.55 ns at tt, ss_cold, ss_hot and ff_cold (sign-off run in a fresh clone, 2026-12-23)
    * - R15
      - The SNDR budget left out the gain error shared by every stage, used the stretch linearity and ignored the smaller full scale at the slow corners.
      - serious
@@ -150,19 +150,19 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - fatal for gain_trimmed
      - Every latch of the first-stage decks starts decided, and the code was chosen again at tt. The mirror input still cuts off below about -27 uA.
      - row gain_trimmed at every corner; trim bench and make trim-sweep
-     - closed for gain_trimmed: the compression came from a metastable start of the first-stage decks, and with the faster S/H loop and code +8 gain_trimmed reads -0.038 to +0.203 % at every corner. The mirror input conducts down to -48 uA with the 60 uA offset. The trim bench stops at code +7 (operating point), so trim_best is open
+     - closed: the compression came from a metastable start of the first-stage decks, which now start from a transient power-up; gain_trimmed reads -0.091, +0.146, -0.071 and -0.053 % at tt, ss_cold, ss_hot and ff_cold with code +8, trim_best is met at tt, and make trim-sweep follows the square-root law within 0.14 % (sign-off run in a fresh clone, 2026-12-23 and make trim-sweep, 2026-12-23)
    * - R19
      - The 2x mirror had no matching budget (4 um2 devices, roughly 1 % of gain sigma a stage).
      - serious
      - First-stage gain sigma budgeted at 0.6 %, comparator, threshold and S/H offsets at 4 uA for 3 sigma, gain sigma of later stages reported.
      - own rows stage_gain_mismatch, threshold_upper_mismatch, threshold_lower_mismatch and mirror_mismatch
-     - open: stage_gain_mismatch reads 1.96 % of sigma and the thresholds 6.55 and 6.90 uA for 3 sigma; mirror_mismatch reads 0.72 % with the 60 uA input offset
+     - open: stage_gain_mismatch reads 1.81 % of sigma and the thresholds 9.07 and 9.45 uA for the mean plus 3 sigma; mirror_mismatch reads 0.72 % (sign-off run in a fresh clone, 2026-12-23)
    * - R20
      - CI took 41 minutes before the drawn core and the model bench were in it.
      - serious
      - .ci/run within 30 minutes on 8 cores with the drawn core's checks, sweeps as make targets with recorded results.
      - CI time in the README
-     - open: .ci/run took 38 minutes on 2026-12-22 (see the README)
+     - open: .ci/run took 38.5 minutes on 2026-12-23 (see the README)
    * - R21
      - The leaf schematics were grids of devices with a label on every pin.
      - serious for hand-over
@@ -174,7 +174,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - Overrange of twice full scale recovered within one phase, and a late decision within 0.2 uA of a threshold still gives a settled residue, both shown by a first-stage bench at every corner.
      - bench recovery, own rows overrange_recovery and threshold_settling at every corner
-     - open: the bench finds its levels in the run and reads 130.7 to 173.7 nA at tt, ss_cold and ss_hot, set by the first sample after +40 uA (S/H1 acquisition and the DAC unit drains)
+     - open: the bench finds its levels in the run and reads 38.2, 71.4, 73.8 and 9.6 nA at tt, ss_cold, ss_hot and ff_cold with the DAC reference of a whole unit (sign-off run in a fresh clone, 2026-12-23), set by the first sample after +40 uA
    * - R23
      - The input regulation loop of mirror2x had no stability row.
      - serious
@@ -186,31 +186,31 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The locked table names sh_core in the four rows. The stand-in rows and their pending rows are gone. sh_noise carries the records of its three attempts and stands in pending as out of reach.
      - the locked rows sh_linearity, sh_acquisition, sh_noise and sh_stability at every corner; the S/H noise attempt records
-     - @R24
+     - closed: sh_linearity 0.0503 to 0.0596 %, sh_acquisition 16.55 to 22.81 ns (missed at ss_hot), sh_noise 51.3 to 86.6 nA (out of reach) and sh_stability 67.98 to 82.26 deg, each judged on the extracted sh_core (sign-off run in a fresh clone, 2026-12-23)
    * - R25
      - With reltol=1e-3 and trtol=20 the whole-circuit bench stopped with timestep too small at rst_n at ss_cold, ss_hot, ff 85 C 3.0 V and on a non-coherent sine at tt.
      - fatal (main function)
      - The whole-circuit bench keeps the default trtol and reltol=1e-3. The correction logic runs as gate-level Icarus d_cosim of the synthesised netlist behind bridges at the level shifters' outputs, every analog block in transistors, and make sim-transistor-logic runs the transistor logic at ss_cold.
      - rows function_typical and function at every corner
-     - @R25
+     - closed: faults = 0 at tt, ss_cold, ss_hot and ff_cold with the default trtol and reltol=1e-3, 17.8 minutes for the four corners side by side (sign-off run in a fresh clone, 2026-12-23)
    * - R26
      - The converter was not ready when the ramp started at 1.0 us. At ss_hot the vi output was still 12.9 uA off and the DAC unit still rising, and code 1 was missing.
      - serious
      - Own power-up row on bias_gen, opamp, vi_out, mirror2x and dac with their loads. The DAC reference is a whole unit at 20 uA, the bias_gen output gate line is faster, and vi's bias lines start faster. The ramp starts once the converter is ready.
      - own row converter_ready at every corner; row function
-     - @R26
+     - closed: converter_ready reads 1.67, 1.61, 1.85 and 1.52 us at tt, ss_cold, ss_hot and ff_cold (sign-off run in a fresh clone, 2026-12-23)
    * - R27
      - The first sample after a hard input overload read one code high at ss_cold, more than 2 uA of error from vi, whose nbias line the input edge kicks.
      - serious
      - vi recovers from either end of its input range within one sample to 20 nA.
      - own row vi_overload_recovery at every corner
-     - @R27
+     - open: vi_overload_recovery reads 3331, 2421, 3107 and 3845 nA at tt, ss_cold, ss_hot and ff_cold after three recorded attempts (sign-off run in a fresh clone, 2026-12-23)
    * - R28
      - The planted fault mirror_unit_width found no operating point at tt and was not caught.
      - serious
      - The first-stage decks take their operating point from a 6 us transient power-up with the clock held (ngspice optran alone), which depends on the circuit and not on the solver's path.
      - faults check of signoff run at every corner
-     - @R28
+     - closed: the planted fault is caught at every corner (faults check, sign-off run in a fresh clone, 2026-12-23)
    * - R29
      - Noise is three to four times each block's budget (S/H 51 to 87 nA, vi 26 to 40 nA, bit cell 31 to 35 nA on the drawn core).
      - fatal for model_sndr
@@ -228,13 +228,13 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - The hold nodes sit at the centre of the window and the swing widens only as far as the window and the charge-injection line allow.
      - row sh_linearity at ss_cold; held-offset DC sweep
-     - @R31
+     - open for noise: the hold nodes keep about +-0.1 V of swing and sh_linearity reads 0.0554 % at ss_cold (sign-off run in a fresh clone, 2026-12-23); the wider swing belongs to the noise redesign that follows the model
    * - R32
      - 0.6 V of overdrive on the S/H pairs does not fit the stack at 3.0 V.
      - fatal as first written
      - The pairs keep about 0.3 V, and the 0.6 V or 20 kOhm rule applies where a headroom table at ss_cold shows room. The S/H forecast of about 32 nA leaves 15 nA out of reach.
      - headroom at ss_cold; row sh_noise
-     - @R32
+     - open for noise: the pairs keep about 0.3 V of overdrive, and the rule for mirrors, sinks and sources is the noise redesign that follows the model; sh_noise stands as out of reach
    * - R33
      - The power-up row could not show that the converter is ready: bias_startup judges 1 %, and a settled value read while a tail moves is itself off.
      - serious
@@ -246,7 +246,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - 25 minutes a corner, the logic as gate-level d_cosim, both versions timed at ss_hot.
      - CI time in the README
-     - @R34
+     - open: the whole-circuit run takes 16 to 18 minutes a corner with the logic in Icarus, but .ci/run took 38.5 minutes (sign-off run in a fresh clone, 2026-12-23), with the trim bench and the planted fault as its tail (README, CPU time)
    * - R35
      - The input-overload row was ill defined: against its own repeat a slow tail reads small, and S/H1's own overrange error entered it.
      - serious

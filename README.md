@@ -15,36 +15,47 @@ Each S/H is sh_core (pairs, cascodes, converter and output mirrors, sampling swi
 
 ## Results
 
-Figures of the `signoff run` of gyron.toml made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-23, commit "Pending after the sign-off run: function stops at ss_cold and ss_hot, the planted fault at tt without an operating point; crossing dates; notes on the whole-circuit stops"). sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. The mismatch sigmas are computed from the samples that the run printed. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
+Figures of the `signoff run` of each configuration made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-23, commit "vi_overload_recovery pending with its three attempts; converter_ready met; longest own benches first; sh_acq starts from a transient power-up, recovery keeps the solver's point"). It ended with exit 0: SIGNOFF OPEN for gyron and sh_core, SIGNOFF PASS for dac_core. sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | adc.faults | max 0 | 0 | no figure | no figure | 0 | met at tt and ff_cold; at ss_cold and ss_hot the run stops with timestep too small (pending) |
-| sh_linearity (own stand-in sh_core_linearity) | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0503 | 0.0555 | 0.0596 | 0.0525 | met on the drawn core; the locked row is not measured (cell sh, see pending) |
-| sh_acquisition (sh_core_acquisition) | sh_acq.acquisition_ns | max 20 ns | 18.40 | 19.90 | 22.81 | 16.55 | met except at ss_hot |
-| sh_noise (sh_core_noise), estimate | sh_noise.input_na | max 15 nA | 66.1 | 58.1 | 51.3 | 86.6 | missed, on the drawn core |
-| sh_stability (sh_core_stability) | sh_loop.phase_margin_deg | min 60 deg | 75.58 | 75.83 | 82.26 | 67.98 | met on the drawn core |
-| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 97.83 | 101.39 | 98.19 | 63.77 | met |
+| function_typical, function | adc.faults, logic gate-level in Icarus | max 0 | 0 | 0 | 0 | 0 | met at every corner (gate-level logic in Icarus) |
+| sh_linearity | sh_lin.deviation_pct | max 0.1 % (stretch 0.05) | 0.0503 | 0.0554 | 0.0596 | 0.0523 | met on the drawn core |
+| sh_acquisition | sh_acq.acquisition_ns | max 20 ns | 18.40 | 19.89 | 22.81 | 16.55 | met except at ss_hot (pending) |
+| sh_noise, estimate | sh_noise.input_na | max 15 nA | 66.1 | 58.1 | 51.3 | 86.6 | missed, out of reach after three recorded attempts (pending) |
+| sh_stability | sh_loop.phase_margin_deg | min 60 deg | 75.58 | 75.83 | 82.26 | 67.98 | met |
+| vi_stability | vi_loop.phase_margin_deg | min 60 deg | 97.20 | 100.67 | 97.72 | 62.03 | met |
 | mirror_stability | mirror_loop.phase_margin_deg | min 60 deg | 79.90 | 81.41 | 83.46 | 75.29 | met |
-| dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0618 | | | | met (50 samples, drawn dac) |
-| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.034 | +0.204 | +0.007 | -0.023 | met, code +8 |
-| gain_untrimmed | gain.untrimmed_pct | reported | -1.530 | -1.347 | -1.484 | -1.529 | reported |
-| bitblock_current | supply.idd_ma | max 3.2 mA | 1.582 | | | | met |
-| bias_startup | bias_start.settle_us | max 2 us | 1.124 | 1.079 | 1.237 | 1.006 | met |
-| trim_best (own) | trim.neighbours_better | max 0 | 0 | | | | met, codes +7 and +9 are worse than +8 |
-| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 1.81 | | | | missed (30 samples) |
-| threshold_upper_mismatch, threshold_lower_mismatch (own) | mm_stage.*_offset_ua | 3 sigma max 4 uA | 7.92, 8.18 | | | | missed (30 samples) |
-| mirror_mismatch (own) | mirror_mm.gain_error_pct | sigma, reported | 0.72 | | | | reported (30 samples) |
-| overrange_recovery (own) | recovery.overrange_na | max 20 nA | 112.3 | 134.5 | 159.4 | 68.2 | missed |
-| threshold_settling (own) | recovery.threshold_na | max 20 nA | 112.3 | 134.5 | 159.4 | 68.2 | missed |
-| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 32.0 | 27.7 | 26.1 | 40.2 | reported |
-| bit_noise (own), estimate | bit_noise.input_na | reported, budget 10 nA | 34.0 | 31.1 | 34.9 | 33.6 | reported |
-| dac_unit_current (own) | unit.unit_ua | reported | 20.07 | 17.47 | 17.20 | 24.06 | reported |
-| full_scale_volts (own) | unit.full_scale_v | reported | 0.501 | 0.426 | 0.576 | 0.442 | reported |
-| model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built |
-| logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built |
+| dac_mismatch | dac_mm.unit_error_pct | sigma max 0.1 % | 0.0645 |  |  |  | met (50 samples, drawn dac) |
+| gain_trimmed | gain.trimmed_pct | +-0.3 % | -0.091 | 0.146 | -0.071 | -0.053 | met, code +8 |
+| gain_untrimmed | gain.untrimmed_pct | reported | -1.669 | -1.482 | -1.626 | -1.654 | reported |
+| bitblock_current | supply.idd_ma | max 3.2 mA | 1.593 |  |  |  | met |
+| bias_startup | bias_start.settle_us | max 2 us | 0.871 | 0.896 | 1.025 | 0.751 | met |
+| converter_ready (own) | powerup.ready_us | max 2 us | 1.671 | 1.612 | 1.846 | 1.515 | met |
+| vi_overload_recovery (own) | vi_overload.error_na | max 20 nA | 3331 | 2421 | 3107 | 3845 | missed after three recorded attempts (pending) |
+| trim_best (own) | trim.neighbours_better | max 0 | 0 |  |  |  | met, codes +7 and +9 are worse than +8 |
+| stage_gain_mismatch (own) | mm_stage.gain_pct | sigma max 0.6 % | 1.81 |  |  |  | missed (30 samples, pending) |
+| threshold_upper_mismatch (own) | mm_stage.upper_offset_ua | 3 sigma max 4 uA | 9.07 |  |  |  | missed (30 samples, pending), mean plus 3 sigma |
+| threshold_lower_mismatch (own) | mm_stage.lower_offset_ua | 3 sigma max 4 uA | 9.45 |  |  |  | missed (30 samples, pending), mean plus 3 sigma |
+| mirror_mismatch (own) | mirror_mm.gain_error_pct | sigma, reported | 0.72 |  |  |  | reported (30 samples) |
+| overrange_recovery (own) | recovery.overrange_na | max 20 nA | 38.2 | 71.4 | 73.8 | 9.6 | missed except at ff_cold (pending) |
+| threshold_settling (own) | recovery.threshold_na | max 20 nA | 38.2 | 71.4 | 73.8 | 9.6 | missed except at ff_cold (pending) |
+| vi_noise (own), estimate | vi_noise.input_na | reported, budget 8 nA | 32.7 | 28.3 | 26.6 | 40.9 | reported |
+| bit_noise (own), estimate | bit_noise.input_na | reported, budget 10 nA | 34.1 | 31.1 | 35.0 | 33.7 | reported |
+| dac_unit_current (own) | unit.unit_ua | reported | 20.05 | 17.45 | 17.18 | 24.03 | reported |
+| full_scale_volts (own) | unit.full_scale_v | reported | 0.501 | 0.425 | 0.575 | 0.442 | reported |
+| sh_core_static_linearity (sh_core) | sh_core_static.deviation_pct | max 0.05 % | 0.0186 | 0.0245 | 0.0124 | 0.0411 | met on the schematic (pending, see below) |
+| dac_unit_error (dac_core) | dac_error.worst_error_pct | max 0.05 % | 0.00010 | 0.00005 | 0.00030 | 0.00035 | met |
+| model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built (pending) |
+| logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built (pending) |
 
-The committed trim code is +8 (design/trim_code.spice). The gain bench reads it at every corner, and the trim bench compares it with codes +7 and +9 at tt. The span of the trim over all 32 codes is read by `make trim-sweep`, which was not run for this circuit. The planted fault mirror_unit_width moves gain_trimmed to about -2.1 to -2.4 % at ss_cold, ss_hot and ff_cold, but its run at tt finds no operating point, so signoff does not count it as caught (pending).
+adc.faults comes from the whole circuit in transistors with the correction logic as its synthesised sg13g2_stdcell gate-level netlist in Icarus Verilog (ngspice d_cosim). Bridges at the level shifters' outputs switch at vddd/2 and load the shifters with the cells' input pin capacitance from the kit's Liberty at each logic supply. The ramp starts after 40 cycles (2.0 us), once the converter is ready at every corner (converter_ready). `make sim-transistor-logic` runs the same bench with the logic in transistors at ss_cold, outside CI; a by-hand copy of that run read faults = 0 in 28.6 minutes (2026-12-23, before the power-up changes).
+
+The planted fault mirror_unit_width moves gain_trimmed outside +-0.3 % at every corner and is caught (faults check of the same run). The first-stage gain, trim and supply decks and sh_acq take their operating point from a 6 us transient power-up with the clock held, so signoff notes that their operating point came from ngspice's transient fallback. The recovery deck keeps the solver's own point (design notes, First-stage operating point from a power-up).
+
+The committed trim code is +8 (design/trim_code.spice). `make trim-sweep` reads codes -16, +4 and +15 at -4.794, -0.917 and +1.115 % against -4.851, -0.868 and +1.256 % by the square-root law (tt, 2026-12-23, design notes, Trim law over the span).
+
+sh_core_static_linearity (sh_core.toml) is read on the schematic, because the bench biases the core through sh_bias, which is not drawn, so the row stays pending.
 
 ## Full scale
 
@@ -52,10 +63,10 @@ The converter's full scale is one DAC unit current. In volts it is the input aga
 
 | Corner | DAC unit | Full scale |
 |---|---|---|
-| tt | 20.07 uA | +-0.501 V |
-| ss_cold | 17.47 uA | +-0.426 V |
-| ss_hot | 17.20 uA | +-0.576 V |
-| ff_cold | 24.06 uA | +-0.442 V |
+| tt | 20.05 uA | +-0.501 V |
+| ss_cold | 17.45 uA | +-0.425 V |
+| ss_hot | 17.18 uA | +-0.575 V |
+| ff_cold | 24.03 uA | +-0.442 V |
 
 ## Use
 
@@ -88,7 +99,19 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 41.6 minutes on 2026-12-23 (commit "Separate vref divider in sh_bias, four-unit sinks in vi_out, recovery bench on DC threshold points, crossings of sh_acq and gain on the extracted core, pending and notes"), against the aim of 30 minutes. That run ended in SIGNOFF FAIL for gyron on the faults check alone, because the planted fault's gain run at tt found no operating point, and make stopped before sh_core.toml. The next commit put that fault and the whole-circuit stops in signoff/pending, and .ci/run on it took 32.3 minutes and ended with exit 0: SIGNOFF PASS for dac_core, and SIGNOFF OPEN for gyron and for sh_core (DRC clean, LVS matched). The commits after it change only README.md, the reasons in signoff/pending and the design notes, and were not run through .ci/run. The slowest parts were the whole-circuit bench (about 13 to 15 minutes a corner where it completes), the recovery bench (6 to 8 minutes a corner under the load of the run, after its threshold search became DC sweeps, against about 20 minutes before), the trim bench (about 8 minutes for three transients), the gain bench (about 7 minutes a corner) and the planted fault, which reruns the gain bench at every corner after the benches (8.4 minutes). signoff starts the benches in the order of the rows of the locked table and then of the project's own rows, so the trim bench begins last.
+.ci/run in a fresh clone on 8 cores took 38.5 minutes on 2026-12-23 (the run of the results above), against the aim of 30 minutes. make check runs the three configurations side by side, so dac_core and sh_core finish within the first minutes of gyron. The times in gyron, from the run folders:
+
+| Part | Runs | From start of gyron | Wall time |
+|---|---|---|---|
+| whole circuit (adc) | 4 corners at once | 0 | 17.8 minutes |
+| sh_lin | 4 corners | 0 | 5.9 minutes |
+| gain | 4 corners | 8.4 minutes | 9.8 minutes |
+| trim | 1 run of three codes | 16.8 minutes | 12.7 minutes |
+| recovery | 4 corners | 16.9 minutes | 4.7 minutes |
+| vi_overload | 4 corners | 17.8 minutes | 6.7 minutes |
+| planted fault (gain at 4 corners) | after every bench | 29.5 minutes | 8.6 minutes |
+
+signoff starts the benches in the order of the rows of the locked table and then of the project's own rows, so the trim bench, the longest own one, begins only when every bench of a locked row has started, and its three codes run one after another. The benches of gyron used 187 core-minutes in this run: adc 64, gain 34, sh_lin 22, recovery 17, vi_overload 13, trim 13, sh_acq 10 and the others 14. On 8 cores that is at least 23.4 minutes, and the planted fault reruns the gain bench at every corner after the benches (8.6 minutes), so the run cannot come within 30 minutes by the order of the benches alone. A shorter whole-circuit or gain run, or a cheaper fault check, is needed as well.
 
 ## Files
 
@@ -97,7 +120,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 | design/ | xschem leaf cells with symbols, the SPICE levels above them (sh, vi, bitcell, bitblock, bitblock1, adc3), trim_code.spice and picture.tcl for the schematic pictures |
 | layout/ | Magic Tcl scripts of sh_core and dac, their drawing procs, the EXTBlock step, the finger merge and the layout pictures |
 | bench/ | ngspice decks, one per bench, the shared first-stage fixture, post scripts in bench/post, measurement procs in bench/lib, and crossings.toml for the crossing corners outside CI |
-| logic/ | correct.sv, the Yosys script and the Verilog-to-SPICE conversion |
+| logic/ | correct.sv, the Yosys script, the Verilog-to-SPICE conversion, the cells' pin loads for the bridges and the d_cosim wrapper |
 | signoff/ | gyron.toml, the locked gyron.limits.toml, sh_core.toml, dac_core.toml and the pending list |
-| doc/ | design review, design notes, corner crossings, pictures of the layouts and the redrawn schematics |
+| doc/ | design review, design notes, corner crossings, records of the S/H noise attempts, pictures of the layouts and the redrawn schematics |
 | tests/ | tcltest files, own inputs in tests/cases and planted faults |
