@@ -77,14 +77,6 @@ proc runs {low high} {
 
 # interpolation and hold edges
 
-test value-at-interpolates {a point between samples lies on the line} -body {
-    measure::value_at {0 1 2} {0 10 30} 1.5
-} -result 20.0
-
-test value-at-outside {a time outside the data fails} -body {
-    measure::value_at {0 1 2} {0 10 30} 2.5
-} -returnCodes error -match glob -result {*outside the data*}
-
 test hold-edges-at-falls {every complete track phase gives its fall, not its rise} -body {
     set times {}
     set values {}

@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table window hold_edge sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition value_at hold_edges sample_errors
+    namespace export read_table window hold_edge sine_fit line_fit segment_fit crossings worst_margin settling_time phase_margin integrate_psd noise_sources track_phases acquisition hold_edges sample_errors
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -764,29 +764,6 @@ proc measure::device_noise {flat ranked scope model gate ends} {
         lappend found [list $path $value]
     }
     return $found
-}
-
-# linear interpolation of values at time t
-proc measure::value_at {times values t} {
-    set count [Check value_at $times $values]
-    if {![string is double -strict $t]} {
-        error "measure: value_at got time '$t', not a number"
-    }
-    if {$count < 2 || $t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "measure: value_at [format %.3g $t] s lies outside the data"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $t} {
-            set t0 [lindex $times $i-1]
-            set v0 [lindex $values $i-1]
-            set v1 [lindex $values $i]
-            if {$t1 == $t0} {
-                return $v1
-            }
-            return [expr {$v0 + ($v1 - $v0) * double($t - $t0) / ($t1 - $t0)}]
-        }
-    }
 }
 
 # start of every hold edge, the end of each complete track phase
