@@ -66,7 +66,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - A 50-cycle whole-circuit run, the other benches under 12 minutes per corner, real times recorded.
      - CPU times in the README
-     - open: .ci/run took 38.5 minutes (sign-off run in a fresh clone, 2026-12-23)
+     - open: .ci/run took 33.7 minutes (sign-off run in a fresh clone, 2026-12-23)
    * - R10
      - bias_gen had eight outputs for nine bias ports.
      - minor
@@ -162,7 +162,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - .ci/run within 30 minutes on 8 cores with the drawn core's checks, sweeps as make targets with recorded results.
      - CI time in the README
-     - open: .ci/run took 38.5 minutes on 2026-12-23 (see the README)
+     - open: .ci/run took 33.7 minutes on 2026-12-23 (see the README)
    * - R21
      - The leaf schematics were grids of devices with a label on every pin.
      - serious for hand-over
@@ -246,7 +246,7 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - serious
      - 25 minutes a corner, the logic as gate-level d_cosim, both versions timed at ss_hot.
      - CI time in the README
-     - open: the whole-circuit run takes 16 to 18 minutes a corner with the logic in Icarus, but .ci/run took 38.5 minutes (sign-off run in a fresh clone, 2026-12-23), with the trim bench and the planted fault as its tail (README, CPU time)
+     - open: the whole-circuit run takes 16 to 18 minutes a corner with the logic in Icarus, but .ci/run took 33.7 minutes (sign-off run in a fresh clone, 2026-12-23), with the trim bench and the planted fault as its tail (README, CPU time)
    * - R35
      - The input-overload row was ill defined: against its own repeat a slow tail reads small, and S/H1's own overrange error entered it.
      - serious

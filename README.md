@@ -15,7 +15,7 @@ Each S/H is sh_core (pairs, cascodes, converter and output mirrors, sampling swi
 
 ## Results
 
-Figures of the `signoff run` of each configuration made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-23, commit "vi_overload_recovery pending with its three attempts; converter_ready met; longest own benches first; sh_acq starts from a transient power-up, recovery keeps the solver's point"). It ended with exit 0: SIGNOFF OPEN for gyron and sh_core, SIGNOFF PASS for dac_core. sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
+Figures of the `signoff run` of each configuration made by .ci/run in a fresh clone with an empty HOME (ngspice 45, 2026-12-23, commit "measure::value_at and its tests go, because no bench calls it; the overload post prints the same figure on the sign-off run's folder"). It ended with exit 0: SIGNOFF OPEN for gyron and sh_core, SIGNOFF PASS for dac_core. The run before it, on the commit "vi_overload_recovery pending with its three attempts; converter_ready met; longest own benches first; sh_acq starts from a transient power-up, recovery keeps the solver's point", gave the same figures in every row. sh_core and dac are their extracted layouts (capacitance only, parallel fingers of sh_core merged), and every other cell is its schematic with estimated wire loads. Only a run whose last line is SIGNOFF PASS is signed off. Every miss stands in signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -99,19 +99,19 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 38.5 minutes on 2026-12-23 (the run of the results above), against the aim of 30 minutes. make check runs the three configurations side by side, so dac_core and sh_core finish within the first minutes of gyron. The times in gyron, from the run folders:
+.ci/run in a fresh clone on 8 cores took 33.7 minutes on 2026-12-23 (the run of the results above), against the aim of 30 minutes. The run before it, with the same benches, took 38.5 minutes. make check runs the three configurations side by side, so dac_core and sh_core finish within the first minutes of gyron. The times in gyron, from the run folders:
 
 | Part | Runs | From start of gyron | Wall time |
 |---|---|---|---|
-| whole circuit (adc) | 4 corners at once | 0 | 17.8 minutes |
-| sh_lin | 4 corners | 0 | 5.9 minutes |
-| gain | 4 corners | 8.4 minutes | 9.8 minutes |
-| trim | 1 run of three codes | 16.8 minutes | 12.7 minutes |
-| recovery | 4 corners | 16.9 minutes | 4.7 minutes |
-| vi_overload | 4 corners | 17.8 minutes | 6.7 minutes |
-| planted fault (gain at 4 corners) | after every bench | 29.5 minutes | 8.6 minutes |
+| whole circuit (adc) | 4 corners at once | 0 | 14.6 minutes |
+| sh_lin | 4 corners | 0 | 5.7 minutes |
+| gain | 4 corners | 7.8 minutes | 7.0 minutes |
+| trim | 1 run of three codes | 14.1 minutes | 11.2 minutes |
+| recovery | 4 corners | 14.1 minutes | 4.6 minutes |
+| vi_overload | 4 corners | 14.6 minutes | 6.4 minutes |
+| planted fault (gain at 4 corners) | after every bench | 25.3 minutes | 8.0 minutes |
 
-signoff starts the benches in the order of the rows of the locked table and then of the project's own rows, so the trim bench, the longest own one, begins only when every bench of a locked row has started, and its three codes run one after another. The benches of gyron used 187 core-minutes in this run: adc 64, gain 34, sh_lin 22, recovery 17, vi_overload 13, trim 13, sh_acq 10 and the others 14. On 8 cores that is at least 23.4 minutes, and the planted fault reruns the gain bench at every corner after the benches (8.6 minutes), so the run cannot come within 30 minutes by the order of the benches alone. A shorter whole-circuit or gain run, or a cheaper fault check, is needed as well.
+signoff starts the benches in the order of the rows of the locked table and then of the project's own rows, so the trim bench, the longest own one, begins only when every bench of a locked row has started, and its three codes run one after another. The benches of gyron used 161 core-minutes: adc 54, gain 26, sh_lin 21, recovery 16, vi_overload 13, trim 11, sh_acq 9 and the others 11. On 8 cores that is at least 20 minutes, and the planted fault reruns the gain bench at every corner after the benches (8.0 minutes), so the run cannot come within 30 minutes by the order of the benches alone. The gain and trim benches as command benches that run their codes side by side would halve the fault check and shorten the trim tail. That was not built.
 
 ## Files
 
