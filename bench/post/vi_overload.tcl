@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 # each file holds time, output current, phi2 and the input source
-proc load {name} {
+proc read_run {name} {
     set rows [measure::run_table vi_overload_$name.txt 6]
     set times [measure::column $rows 0]
     set phase [measure::column $rows 3]
@@ -15,7 +15,7 @@ proc load {name} {
     return [dict create times $times values [measure::column $rows 1] edges $edges input [measure::column $rows 5]]
 }
 
-set quiet [load quiet]
+set quiet [read_run quiet]
 set level [lindex [dict get $quiet input] 0]
 set spread [expr {[tcl::mathfunc::max {*}[dict get $quiet input]] - [tcl::mathfunc::min {*}[dict get $quiet input]]}]
 if {$spread > 1e-3} {
@@ -24,7 +24,7 @@ if {$spread > 1e-3} {
 
 set worst 0.0
 foreach name {low high} {
-    set run [load $name]
+    set run [read_run $name]
     set times [dict get $run times]
     set input [dict get $run input]
     set overload [expr {$name eq "low" ? [tcl::mathfunc::min {*}$input] : [tcl::mathfunc::max {*}$input]}]
