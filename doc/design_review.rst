@@ -253,3 +253,9 @@ The architecture was reviewed before design work by reviewers who saw only the s
      - vi's own output current through an ammeter at the next three hold edges, against a run that never overloads, with the input returning 1 ns after the hold edge.
      - own row vi_overload_recovery
      - closed for the bench definition: the row compares with a run that never overloads
+   * - R36
+     - No document gave vcm's level or clk's swing, and model_sndr read as undecided.
+     - serious
+     - The README states both levels, and pending says the S/H noise alone holds model_sndr below 50 dB.
+     - README
+     - closed

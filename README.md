@@ -11,6 +11,8 @@ The signed-off circuit is a 3-bit demonstrator in transistors: an on-chip input 
  [bias_gen] 10 uA to every block             [level_down x6] --> [correct: alignment and correction, 1.2 V] --> code[2:0]
 ```
 
+clk is a full-swing clock from 0 V to vdda. A clock at the 1.2 V logic level does not switch clkgen.
+
 Each S/H is sh_core (pairs, cascodes, converter and output mirrors, sampling switches, hold capacitors, drawn) and sh_bias (bias, trim and decoupling, schematic), joined by the SPICE level design/sh.spice. The bit cell is mirror2x, two comparators and the dac (drawn).
 
 ## Results
@@ -46,7 +48,8 @@ Figures of the `signoff run` of each configuration made by .ci/run in a fresh cl
 | full_scale_volts (own) | unit.full_scale_v | reported | 0.501 | 0.425 | 0.575 | 0.442 | reported |
 | sh_core_static_linearity (sh_core) | sh_core_static.deviation_pct | max 0.05 % | 0.0186 | 0.0245 | 0.0124 | 0.0411 | met on the schematic (pending, see below) |
 | dac_unit_error (dac_core) | dac_error.worst_error_pct | max 0.05 % | 0.00010 | 0.00005 | 0.00030 | 0.00035 | met |
-| model_agreement, model_sndr | model.* | max 0.1 %, min 50 dB | | | | | not built (pending) |
+| model_agreement | model.residue_error_pct | max 0.1 % | | | | | not built (pending) |
+| model_sndr | model.sndr_db | min 50 dB | | | | | not built; the S/H noise estimate alone already holds the SNDR below 50 dB at every corner (pending) |
 | logic_bench, logic_reset, flow_* | logic.*, flow.* | max 0, min 0 ns | | | | | not built (pending) |
 
 adc.faults comes from the whole circuit in transistors with the correction logic as its synthesised sg13g2_stdcell gate-level netlist in Icarus Verilog (ngspice d_cosim). Bridges at the level shifters' outputs switch at vddd/2 and load the shifters with the cells' input pin capacitance from the kit's Liberty at each logic supply. The ramp starts after 40 cycles (2.0 us), once the converter is ready at every corner (converter_ready). `make sim-transistor-logic` runs the same bench with the logic in transistors at ss_cold, outside CI; a by-hand copy of that run read faults = 0 in 28.6 minutes (2026-12-23, before the power-up changes).
@@ -59,7 +62,7 @@ sh_core_static_linearity (sh_core.toml) is read on the schematic, because the be
 
 ## Full scale
 
-The converter's full scale is one DAC unit current. In volts it is the input against vcm that gives that current out of the transconductor (bench unit, same run).
+The converter's full scale is one DAC unit current. In volts it is the input against vcm that gives that current out of the transconductor (bench unit, same run). vcm is driven at 1.0 V. At 1.5 V the transconductor does not reach positive full scale at the slow corners, and at 1.65 V not at typical.
 
 | Corner | DAC unit | Full scale |
 |---|---|---|
