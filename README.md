@@ -102,7 +102,7 @@ CI (`.ci/run`) installs its Debian packages, checks the tools of the machine ima
 
 ## CPU time
 
-.ci/run in a fresh clone on 8 cores took 33.7 minutes on 2026-12-23 (the run of the results above), against the aim of 30 minutes. The last .ci/run in a fresh clone, on the commit "README states the levels of vcm and clk; model_sndr's pending reason and README row say the S/H noise already holds it below 50 dB" (2026-12-23), took 41.6 minutes with the same benches and the same figures: the sign-off log gives 1941 s for the spec check and 530 s for the faults check. Every bench of that run ended later than in the run of the table below, and the cause is not established. The run before it, with the same benches, took 38.5 minutes. make check runs the three configurations side by side, so dac_core and sh_core finish within the first minutes of gyron. The times in gyron, from the run folders:
+.ci/run in a fresh clone on 8 cores took 33.7 minutes on 2026-12-23 (the run of the results above), against the aim of 30 minutes. The run before it, with the same benches, took 38.5 minutes. The last .ci/run in a fresh clone, on the commit "README states the levels of vcm and clk; model_sndr's pending reason and README row say the S/H noise already holds it below 50 dB" (2026-12-23), took 41.6 minutes with the same benches and the same figures: the sign-off log gives 1941 s for the spec check and 530 s for the faults check. Every bench of that run ended later than in the run of the table below, and the cause is not established. make check runs the three configurations side by side, so dac_core and sh_core finish within the first minutes of gyron. The times in gyron, from the run folders:
 
 | Part | Runs | From start of gyron | Wall time |
 |---|---|---|---|
